@@ -1,0 +1,81 @@
+* regulation loop stability, Tian injection at the pass drain
+
+.param iload=10m rbottom=1m rshunt=1e12
+.param vdd=3.3 vref=0.6
+
+* supplies and reference
+vsupply VSUP 0 {vdd}
+rsupply VSUP VIN 1
+vreference VR 0 {vref}
+rreference VR Y 10k
+
+* two copies of the regulator core, one for each injection
+xbias_v VIN 0 IBCC_V IBSF_V IBWC_V BGOOD_V bias
+xccii_v Y FB_V FB_V Z_V VIN 0 IBCC_V BGOOD_V ccii
+xdivider_v VOUT_V FB_V R2BOTTOM_V divider
+xsfbuf_v Z_V PG_V VOUT_V VIN 0 ISENSE_V IBSF_V BGOOD_V sfbuf
+xpass_v PG_V VIN PD_V ISENSE_V pass
+xbias_i VIN 0 IBCC_I IBSF_I IBWC_I BGOOD_I bias
+xccii_i Y FB_I FB_I Z_I VIN 0 IBCC_I BGOOD_I ccii
+xdivider_i VOUT_I FB_I R2BOTTOM_I divider
+xsfbuf_i Z_I PG_I VOUT_I VIN 0 ISENSE_I IBSF_I BGOOD_I sfbuf
+xpass_i PG_I VIN PD_I ISENSE_I pass
+
+* R2 moved for the level test: a series part raises it, a shunt lowers it
+rbottom_v R2BOTTOM_V 0 {rbottom}
+rshunt_v FB_V 0 {rshunt}
+rbottom_i R2BOTTOM_I 0 {rbottom}
+rshunt_i FB_I 0 {rshunt}
+
+* breaks between pass drain and output node
+vinject_v VOUT_V PD_V dc 0 ac 1
+vinject_i VOUT_I PD_I dc 0 ac 0
+iinject_i 0 PD_I dc 0 ac 1
+
+* resistive loads, 1.2 V over the load current
+xload_v VOUT_V 0 cap_cmim w=258u l=258u
+rload_v VOUT_V 0 {1.2/iload}
+xload_i VOUT_I 0 cap_cmim w=258u l=258u
+rload_i VOUT_I 0 {1.2/iload}
+
+.control
+set num_threads=1
+save v(VOUT_V) v(PD_V) i(vinject_i)
+
+* set up the cases: load, series R2 part, shunt across R2
+set names = ( light heavy min mid topcode r2high r2low )
+set loads = ( 100e-6 10e-3 20e-6 1e-3 10.1e-3 10e-3 10e-3 )
+set bottoms = ( 1e-3 1e-3 1e-3 1e-3 1e-3 12e3 1e-3 )
+set shunts = ( 1e12 1e12 1e12 1e12 1e12 1e12 240e3 )
+
+* run each case, both injections at once
+foreach k 1 2 3 4 5 6 7
+  alterparam iload = $loads[$k]
+  alterparam rbottom = $bottoms[$k]
+  alterparam rshunt = $shunts[$k]
+  reset
+  op
+  let level = v(VOUT_V)
+  echo "vout_$names[$k]_v = $&level"
+  ac dec 40 1k 1g
+  let tv = -v(PD_V)/v(VOUT_V)
+  let load_side = -i(vinject_i)
+  let ti = (1 - load_side)/load_side
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let ugf = -1
+  let phase = -1000
+  meas ac ugf when tdb=0 fall=1
+  meas ac phase find tph at=ugf
+  let margin = 180 + phase
+  let crossover = ugf/1e6
+  if ugf < 0
+    echo "pm_$names[$k]_deg = failed"
+  else
+    echo "pm_$names[$k]_deg = $&margin"
+  end
+  echo "ugf_$names[$k]_mhz = $&crossover"
+end
+.endc
+.end

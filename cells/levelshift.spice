@@ -1,0 +1,81 @@
+* level shifters and local rail
+
+.subckt levelshift VIN VSS VDD12 VLR CLKC EN CLKCN ENLR ENLRN HI LO BGOOD HI12 LO12 BGOOD12
+
+* local rail one VGS below VIN
+* 1 um long so the rail stays at least 0.3 V below VIN on the bleed current at fast and hot
+xpgen VLR VLR VIN VIN sg13_hv_pmos w=4u l=1u
+* decoupling for the latch and shifter edges, 0.5 pF
+xcdec VLR VSS cap_cmim w=18u l=18u
+
+* permanent bleed and bias for the pull-up sources
+* Keep this path on at all times, because without it leakage lifts VLR to about 3.4 V at
+* 3.6 V and 125 C. The 10 um long diodes hold it between tens and hundreds of nA.
+xpbl VBP VBP VLR VLR sg13_hv_pmos w=0.5u l=10u
+xnbl1 VBP VBP NBL VSS sg13_hv_nmos w=0.5u l=10u
+xnbl2 NBL NBL VSS VSS sg13_hv_nmos w=0.5u l=10u
+
+* strobe up-shifter
+* The inverse input from VDD12 gives the fast reset edge. The ratioed inverter on the local
+* rail adds a weak reset of its own, so CLKCN defaults to high (comparators in reset) when
+* VDD12 is absent.
+xpcinv CN CLKC VDD12 VDD12 sg13_hv_pmos w=2u l=0.4u
+xncinv CN CLKC VSS VSS sg13_hv_nmos w=1u l=0.45u
+xpcsrc CX VBP VLR VLR sg13_hv_pmos w=0.5u l=10u
+xncx CX CLKC VSS VSS sg13_hv_nmos w=1u l=0.45u
+xncset CB CLKC VSS VSS sg13_hv_nmos w=2u l=0.45u
+xncres CA CN VSS VSS sg13_hv_nmos w=2u l=0.45u
+xncdef CA CX VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* 2 um long loads so the 1.08 V input wins against them at slow and cold
+xpcla CA CB VLR VLR sg13_hv_pmos w=0.5u l=2u
+xpclb CB CA VLR VLR sg13_hv_pmos w=0.5u l=2u
+xpcbuf CLKCN CA VLR VLR sg13_hv_pmos w=2u l=0.4u
+xncbuf CLKCN CA VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* enable up-shifter, same circuit, defaults to low
+xpeinv ENN EN VDD12 VDD12 sg13_hv_pmos w=2u l=0.4u
+xneinv ENN EN VSS VSS sg13_hv_nmos w=1u l=0.45u
+xpesrc EX VBP VLR VLR sg13_hv_pmos w=0.5u l=10u
+xnex EX EN VSS VSS sg13_hv_nmos w=1u l=0.45u
+xneset EB EN VSS VSS sg13_hv_nmos w=2u l=0.45u
+xneres EA ENN VSS VSS sg13_hv_nmos w=2u l=0.45u
+xnedef EA EX VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xpela EA EB VLR VLR sg13_hv_pmos w=0.5u l=2u
+xpelb EB EA VLR VLR sg13_hv_pmos w=0.5u l=2u
+xpebuf ENLR EB VLR VLR sg13_hv_pmos w=1u l=0.4u
+xnebuf ENLR EB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xpenbuf ENLRN EA VLR VLR sg13_hv_pmos w=1u l=0.4u
+xnenbuf ENLRN EA VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* HI down-shifter, two inverters on VDD12
+xphd1 HIB HI VDD12 VDD12 sg13_hv_pmos w=2u l=0.4u
+xnhd1 HIB HI VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xphd2 HI12 HIB VDD12 VDD12 sg13_hv_pmos w=2u l=0.4u
+xnhd2 HI12 HIB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* LO down-shifter
+xpld1 LOB LO VDD12 VDD12 sg13_hv_pmos w=2u l=0.4u
+xnld1 LOB LO VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xpld2 LO12 LOB VDD12 VDD12 sg13_hv_pmos w=2u l=0.4u
+xnld2 LO12 LOB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* BGOOD copy limited to the local rail
+* The pass gate on VLR keeps BGLR at or below VLR - VT, so no gate downstream sees VIN.
+xnbgp BGOOD VLR BGLR VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* BGOOD down-shifter
+xpbd1 BGB BGLR VDD12 VDD12 sg13_hv_pmos w=1u l=0.4u
+xnbd1 BGB BGLR VSS VSS sg13_hv_nmos w=1u l=0.45u
+xpbd2 BGOOD12 BGB VDD12 VDD12 sg13_hv_pmos w=2u l=0.4u
+xnbd2 BGOOD12 BGB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* wire-load estimates
+cwclkcn CLKCN VSS 10f
+cwenlr ENLR VSS 10f
+cwvlr VLR VSS 20f
+cwca CA VSS 2f
+cwcb CB VSS 2f
+cwea EA VSS 2f
+cweb EB VSS 2f
+
+.ends levelshift

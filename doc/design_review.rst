@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each finding below was worked by hand from the
+plan's own numbers. The table keeps the failing case, its severity, the fix
+that went into the design, and the bench that covers it. A second set of
+cases (S1 to S4) came from a later reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 10 us VIN ramp with VREF present. If only the pass gate is clamped
+       while BGOOD is low, X sources 20 uA into the divider, Z falls to its
+       floor in 0.3 us and VOUT overshoots to about 1.34 V at release.
+     - high
+     - Z and PG are both clamped to VIN while BGOOD is low, and Z is
+       released at a bounded fall rate.
+     - ``startup`` at every corner, at 0.1 and 10 mA and with VREF arriving
+       12 us late
+   * - R2
+     - At 10 mA the current through C_c is copied into Z, which forms an
+       inner loop that crosses over at 10 to 40 MHz. With a 30 uA follower
+       and a slow X loop the phase margin falls to between -22 and 39
+       degrees.
+     - high
+     - Follower current rises with load from the pass replica. C_c is
+       2.0 pF and C_Z about 2.6 pF. The X loop is kept fast.
+     - ``loop`` at 0.1 and 10 mA (locked rows), at 20 uA, 1 mA and the
+       sink's top code (project rows), and ``xloop``
+   * - R3
+     - 0.1 to 10 mA in 1 us. The pass gate must cross weak inversion before
+       the load current is met, so the dip is 139 to 311 mV without help.
+     - high
+     - A class-B boost in ``sfbuf`` pulls the pass gate down while VOUT
+       falls fast, and carries no small-signal gain.
+     - ``loadstep`` at every corner, ``loop`` with the boost in place
+   * - R4
+     - The PMOS output device at X runs at 2.4 to 3.0 V while its copy at Z
+       sees 1 V or less. The channel-length error moves VOUT by 10 to 48 mV
+       and tracks VIN.
+     - medium
+     - The X output devices are cascoded and each copy runs at the same VDS
+       as the device that it copies.
+     - ``dc`` over VIN 3.0, 3.3 and 3.6 V with 30 mismatch samples, ``psrr``
+   * - R5
+     - Z current imbalance of 0.16 uA (1 sigma) for 200 um² copies gives
+       28 mV at VOUT (3 sigma).
+     - high
+     - The copies are degenerated with rppd. The conveyor is budgeted at
+       55 uA and the whole regulator at 105 uA.
+     - ``dc`` (row ``vout_accuracy``), ``iq``
+   * - R6
+     - PSRR at 100 kHz from loop gain alone is 27 to 34 dB, and every
+       0.1 uS from VIN into Z costs 6 mV/V.
+     - medium
+     - VIN-referenced bias lines are decoupled to VIN and the VIN-to-Z
+       transconductance is kept under 0.3 uS.
+     - ``psrr`` at every corner, on the schematic now and on the extracted
+       conveyor and bias once drawn
+   * - R7
+     - Taps named TAPHI over TAPLO invert the window, so a correct
+       regulator reports FAIL.
+     - high
+     - Taps are named by threshold (T114 upper, T126 lower). HI means VOUT
+       above 1.26 V, LO means VOUT below 1.14 V.
+     - ``wcomp`` at 1.13, 1.164, 1.20, 1.236 and 1.27 V, ``selftest``
+   * - R8
+     - A sink mirrored from the beta multiplier gives 16 mA at fast and hot
+       and 6.5 mA at slow and cold for code 7.
+     - medium
+     - The sink LSB comes from VREF across rppd in a V-to-I stage that runs
+       only in test.
+     - ``sink`` (code-7 current within 10 mA ±12%), ``selftest`` at every
+       corner, ``loop`` at the top code
+   * - R9
+     - TEST held high through power-up samples code 0 before VOUT has
+       settled, and up-shifters may power up on when VDD12 is absent.
+     - medium
+     - The sequencer is held in reset until BGOOD and waits 40 clocks
+       before code 0. Up-shifters default to off.
+     - ``func`` second run and ``selftest`` with TEST high from power-up
+   * - R10
+     - At 3.6 V the comparator latches and shifters would hold 3.6 V across
+       thick-oxide gates rated for 3.3 V.
+     - medium
+     - Latches and the VIN side of the shifters run from a local rail one
+       VGS below VIN.
+     - ``wcomp`` figure ``vgs_max_v`` at the fast corner
+   * - S1
+     - The self-test result depends on the load of the digital block on
+       VOUT. At 0.5 mA with the pull-up a faulty part passes, and at 10 mA
+       plus code 7 a correct part drops out at slow and cold.
+     - medium
+     - The pin table and datasheet limit the external load to 0.1 mA while
+       TEST is high.
+     - ``selftest`` and ``selftest_pullup`` with no external load and with
+       0.1 mA
+   * - S2
+     - A wcomp bench at 1.13, 1.20 and 1.27 V only accepts a comparator
+       offset that puts a threshold at 1.178 V, so a regulator at 1.165 V
+       would fail its self-test.
+     - medium
+     - The bench also drives 1.164 and 1.236 V, which must read inside the
+       window, with fixed-seed mismatch samples.
+     - ``wcomp`` (project row ``wcomp_window``)
+   * - S3
+     - A ``dc`` bench that reads VIN only from the corner never sees 3.6 V
+       at slow and cold or 3.0 V at fast and hot.
+     - medium
+     - ``dc`` sweeps VIN over 3.0, 3.3 and 3.6 V at both load ends in every
+       corner and sample.
+     - ``dc`` (row ``vout_accuracy``, figure ``line_mv``)
+   * - S4
+     - BGOOD rests at VIN, so a shifter that takes it directly holds 3.6 V
+       on a gate. A local rail with no static current floats up to
+       3.4 to 3.5 V.
+     - medium
+     - The shifter takes a copy of BGOOD limited to the local rail, and the
+       rail has a small permanent bleed.
+     - ``wcomp`` figure ``vgs_max_v`` at the fast corner

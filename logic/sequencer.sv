@@ -1,0 +1,109 @@
+// Self-test sequencer
+
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       clk,
+    input  logic       test,
+    input  logic       bgood,
+    input  logic       hi,
+    input  logic       lo,
+    output logic [2:0] code,
+    output logic       clkc,
+    output logic       en,
+    output logic       pass,
+    output logic       done
+);
+
+  localparam int WaitClocks = 40;
+  localparam int SlotClocks = 16;
+
+  // The strobe rises at the start of slot count 13 and the sample is taken at the end of
+  // count 15, so the comparators and the down-shifters get two full clocks to settle.
+  localparam int StrobeCount = 13;
+  localparam int SampleCount = 15;
+
+  typedef enum logic [1:0] {
+    Idle,
+    Settle,
+    Step,
+    Finished
+  } state_t;
+
+  logic [1:0] ready_sync;
+  logic       ready;
+  state_t     state;
+  logic [5:0] wait_count;
+  logic [3:0] slot_count;
+  logic       all_in_window;
+
+  // synchronise test and bgood
+  always_ff @(posedge clk or negedge test) begin
+    if (!test) ready_sync <= 2'b00;
+    else ready_sync <= {ready_sync[0], bgood};
+  end
+
+  assign ready = ready_sync[1];
+
+  // sequence
+  always_ff @(posedge clk or negedge test) begin
+    if (!test) begin
+      state         <= Idle;
+      wait_count    <= '0;
+      slot_count    <= '0;
+      code          <= '0;
+      clkc          <= 1'b0;
+      en            <= 1'b0;
+      pass          <= 1'b0;
+      done          <= 1'b0;
+      all_in_window <= 1'b0;
+    end else if (!ready) begin
+      state         <= Idle;
+      wait_count    <= '0;
+      slot_count    <= '0;
+      code          <= '0;
+      clkc          <= 1'b0;
+      en            <= 1'b0;
+      pass          <= 1'b0;
+      done          <= 1'b0;
+      all_in_window <= 1'b0;
+    end else begin
+      case (state)
+        Idle: begin
+          state         <= Settle;
+          en            <= 1'b1;
+          all_in_window <= 1'b1;
+        end
+
+        Settle: begin
+          if (wait_count == 6'(WaitClocks - 2)) begin
+            state <= Step;
+          end
+          wait_count <= wait_count + 6'd1;
+        end
+
+        Step: begin
+          clkc       <= (slot_count == 4'(StrobeCount - 1));
+          slot_count <= slot_count + 4'd1;
+          if (slot_count == 4'(SampleCount)) begin
+            all_in_window <= all_in_window & ~hi & ~lo;
+            if (code == 3'd7) begin
+              state <= Finished;
+              pass  <= all_in_window & ~hi & ~lo;
+              done  <= 1'b1;
+              en    <= 1'b0;
+              code  <= '0;
+            end else begin
+              code <= code + 3'd1;
+            end
+          end
+        end
+
+        Finished: ;
+
+        default: state <= Idle;
+      endcase
+    end
+  end
+
+endmodule

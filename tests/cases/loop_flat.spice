@@ -1,0 +1,33 @@
+* loop whose gain never reaches one
+
+.subckt bias VIN VSS IBCC IBSF IBWC BGOOD
+ibcc IBCC VSS 5u
+ibsf IBSF VSS 5u
+ibwc IBWC VSS 5u
+rbgood BGOOD VIN 1k
+.ends bias
+
+.subckt ccii Y X XS Z VIN VSS IBCC BGOOD
+efollow XF VSS Y VSS 1
+vsense XF X 0
+fcopy VSS Z vsense 1
+rz Z ZREF 100k
+vzref ZREF VSS 1.5
+rxs XS VSS 1g
+.ends ccii
+
+.subckt divider VOUT FB VSS
+r1 VOUT FB 60k
+r2 FB VSS 60k
+.ends divider
+
+.subckt sfbuf Z PG VOUT VIN VSS ISENSE IBSF BGOOD
+ebuffer PG VSS Z VSS 1
+.ends sfbuf
+
+* 1 uS gives a loop gain of 0.1
+.subckt pass PG VIN VOUT ISENSE
+gpass VIN VOUT PG PGREF 1u
+vpgref PGREF 0 1.5
+risense ISENSE 0 1k
+.ends pass

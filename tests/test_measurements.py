@@ -1,0 +1,134 @@
+"""Known-answer tests of the figures that the bench decks compute."""
+
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from bench_runner import run
+
+BOLTZMANN = 1.380649e-23
+OUTPUT_CAP = 99.85e-12
+
+
+def figures(tmp_path, bench, standin, **params):
+    print(f"running {bench} around {standin}")
+    values, log = run(bench, standin, tmp_path, params)
+    return values, log
+
+
+def known_loop(current):
+    """Loop gain of tests/cases/loop_known.spice with a resistive load, worked out by hand."""
+    r1, rz, cz, gm = 60e3, 100e3, 0.1e-12, 0.1
+    pole = 1 / (1e3 * 15.915494e-12)
+    load = 10e-9 + OUTPUT_CAP
+    conductance = 1 / r1 + current / 1.2
+
+    def gain(f):
+        s = 2j * math.pi * f
+        return (1 / r1) * rz / (1 + s * rz * cz) / (1 + s / pole) * gm / (conductance + s * load)
+
+    crossover = brentq(lambda f: abs(gain(f)) - 1, 1e3, 1e9)
+    return crossover, 180 + math.degrees(np.angle(gain(crossover)))
+
+
+def test_loop_margin_matches_hand_analysis(tmp_path):
+    values, _ = figures(tmp_path, "loop", "loop_known")
+    cases = {"light": 100e-6, "heavy": 10e-3, "min": 20e-6, "mid": 1e-3, "topcode": 10.1e-3, "r2high": 10e-3, "r2low": 10e-3}
+    for case, current in cases.items():
+        crossover, margin = known_loop(current)
+        assert values[f"pm_{case}_deg"] == pytest.approx(margin, abs=0.5)
+        assert values[f"ugf_{case}_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert values["vout_r2high_v"] == pytest.approx(1.04, abs=0.01)
+    assert values["vout_r2low_v"] == pytest.approx(1.29, abs=0.01)
+
+
+def test_loop_without_crossover_fails(tmp_path):
+    values, _ = figures(tmp_path, "loop", "loop_flat")
+    assert values["pm_light_deg"] == "failed"
+    assert values["pm_heavy_deg"] == "failed"
+
+
+@pytest.mark.parametrize("standin, settle", [("step_up", 15.0), ("step_down", 20.0)])
+def test_loadstep_dip_and_settling(tmp_path, standin, settle):
+    values, _ = figures(tmp_path, "loadstep", standin)
+    assert values["undershoot_mv"] == pytest.approx(100.0, abs=0.5)
+    assert values["settle_err_mv"] == pytest.approx(settle, abs=0.5)
+
+
+def crossing(start, peak, t_peak, t_end, final=1.2, band=0.024):
+    """Time at which a falling line from the peak enters the band around the final value."""
+    return t_peak + (peak - (final + band)) / (peak - final) * (t_end - t_peak)
+
+
+@pytest.mark.parametrize("standin, settle, peak", [
+    ("startup_late", crossing(0, 1.28, 19, 20), 1.28),
+    ("startup_light", crossing(0, 1.30, 21, 22), 1.30),
+])
+def test_startup_takes_the_worst_case(tmp_path, standin, settle, peak):
+    values, _ = figures(tmp_path, "startup", standin)
+    assert values["settle_us"] == pytest.approx(settle, abs=0.05)
+    assert values["vout_peak_v"] == pytest.approx(peak, abs=1e-3)
+
+
+def test_startup_without_output_fails(tmp_path):
+    values, log = figures(tmp_path, "startup", "output_dead")
+    assert not isinstance(values.get("settle_us"), float)
+    assert "settled when band=0 fall=last failed" in log
+
+
+def test_psrr_reads_the_right_frequencies(tmp_path):
+    values, _ = figures(tmp_path, "psrr", "psrr_pole")
+    base = -20 * math.log10(0.05)
+    assert values["psrr_100k_db"] == pytest.approx(base + 10 * math.log10(1 + (100e3 / 300e3) ** 2), abs=0.05)
+    assert values["psrr_1m_db"] == pytest.approx(base + 10 * math.log10(1 + (1e6 / 300e3) ** 2), abs=0.05)
+
+
+def test_ground_current_excludes_the_load(tmp_path):
+    values, _ = figures(tmp_path, "iq", "iq_known")
+    assert values["ignd_ua"] == pytest.approx(50.0, abs=0.5)
+
+
+@pytest.mark.parametrize("standin, worst, line", [("dc_heavy", 20.0, 6.0), ("dc_light", 36.0, 6.0)])
+def test_dc_error_takes_the_worst_load_and_supply(tmp_path, standin, worst, line):
+    values, _ = figures(tmp_path, "dc", standin)
+    assert values["vout_err_mv"] == pytest.approx(worst, abs=0.1)
+    assert values["line_mv"] == pytest.approx(line, abs=0.1)
+
+
+def test_noise_of_a_known_resistor(tmp_path):
+    values, _ = figures(tmp_path, "noise", "noise_resistor")
+    resistance, temperature = 1 / (1 / 1e3 + 1 / 120), 300.15
+    corner = 1 / (2 * math.pi * resistance * OUTPUT_CAP)
+    band = corner * (math.atan(100e3 / corner) - math.atan(10 / corner))
+    expected = math.sqrt(4 * BOLTZMANN * temperature * resistance * band) * 1e6
+    assert values["vn_rms_uv"] == pytest.approx(expected, rel=0.03)
+
+
+@pytest.mark.parametrize("standin, flags", [
+    ("selftest_flags", {"pass_noload": 1, "pass_light": 0, "pass_flag": 0}),
+    ("selftest_flags_swapped", {"pass_noload": 0, "pass_light": 1, "pass_flag": 0}),
+    ("selftest_undone", {"pass_noload": 0, "pass_light": 0, "pass_flag": 0}),
+])
+def test_selftest_pass_needs_every_case(tmp_path, standin, flags):
+    values, _ = figures(tmp_path, "selftest", standin)
+    for name, flag in flags.items():
+        assert values[name] == flag
+
+
+@pytest.mark.parametrize("standin, flags", [
+    ("selftest_flags", {"fail_noload": 0, "fail_light": 1, "fail_flag": 0}),
+    ("selftest_flags_swapped", {"fail_noload": 1, "fail_light": 0, "fail_flag": 0}),
+    ("selftest_undone", {"fail_noload": 0, "fail_light": 0, "fail_flag": 0}),
+])
+def test_selftest_fail_needs_every_case(tmp_path, standin, flags):
+    values, _ = figures(tmp_path, "selftest_pullup", standin)
+    for name, flag in flags.items():
+        assert values[name] == flag
+
+
+def test_function_error_at_both_loads(tmp_path):
+    values, _ = figures(tmp_path, "func", "func_known")
+    assert values["vout_err_mv"] == pytest.approx(25.0, abs=0.2)
+    assert values["vout_err_testhigh_mv"] == pytest.approx(30.0, abs=0.2)
