@@ -12,7 +12,6 @@ rload VOUT 0 120
 
 .control
 set num_threads=1
-op
 noise v(VOUT) vsupply dec 20 10 100k
 setplot noise2
 let vn_rms_uv = onoise_total*1e6

@@ -14,7 +14,6 @@ rload VOUT 0 120
 .control
 set num_threads=1
 save v(VOUT)
-op
 ac dec 20 1k 10meg
 let rejection = -db(v(VOUT))
 meas ac psrr_100k_db find rejection at=100k

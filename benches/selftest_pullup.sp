@@ -1,15 +1,20 @@
 * self-test with a 10 kOhm rhigh pull-up from VIN
 
 .param vdd=3.3 vlogic=1.2 vref=0.6
-.param iload=0
 .include fixture.inc
 .include ../cells/torrid_rail.spice
 
 vreference VR 0 {vref}
 vsupply VSUP 0 pwl(0 0 10u {vdd})
-vtest TESTSOURCE 0 {vlogic}
 vclock CLOCKSOURCE 0 pulse(0 {vlogic} 0 5n 5n 245n 500n)
-rload VOUT 0 {1.2/max(iload, 1n)}
+
+* two self-tests in one run, the second after a short reset
+* The sequencer's co-simulation can run only once, so the cases follow each other in time.
+vtest TESTSOURCE 0 pwl(0 {vlogic} 104u {vlogic} 104.01u 0 106u 0 106.01u {vlogic})
+
+* no external load in the first test, 0.1 mA as a conductance in the second
+vlight LIGHT 0 pwl(0 0 104u 0 104.1u 1)
+blight VOUT 0 i = v(VOUT)*v(LIGHT)/12k
 
 * fault: 10 kOhm rhigh from VIN to VOUT
 xpullup VIN VOUT 0 rhigh w=1u l=6.66u
@@ -17,23 +22,16 @@ xpullup VIN VOUT 0 rhigh w=1u l=6.66u
 .control
 set num_threads=1
 save v(VOUT) v(PASS) v(DONE)
+tran 20n 200u
 
-* run with no external load and with 0.1 mA
-set cases = ( noload light )
-set loads = ( 0 0.1m )
-set worst = 1
-foreach k 1 2
-  alterparam iload = $loads[$k]
-  reset
-  tran 20n 110u
-  meas tran done_end find v(DONE) at=110u
-  meas tran pass_end find v(PASS) at=110u
-  meas tran done_at when v(DONE)=0.6 rise=1
-  let flag = (done_end gt 0.6) * (pass_end lt 0.6)
-  echo "fail_$cases[$k] = $&flag"
-  let both = min($worst, flag)
-  set worst = "$&both"
-end
-echo "fail_flag = $worst"
+* results at the end of each test
+meas tran done_noload_v find v(DONE) at=103.5u
+meas tran pass_noload_v find v(PASS) at=103.5u
+meas tran done_light_v find v(DONE) at=199.5u
+meas tran pass_light_v find v(PASS) at=199.5u
+let fail_noload = (done_noload_v gt 0.6) * (pass_noload_v lt 0.6)
+let fail_light = (done_light_v gt 0.6) * (pass_light_v lt 0.6)
+let fail_flag = min(fail_noload, fail_light)
+print fail_noload fail_light fail_flag
 .endc
 .end

@@ -1,47 +1,54 @@
 * start-up from a 10 us supply ramp
 
 .param vdd=3.3 vlogic=1.2 vref=0.6
-.param iload=0.1m vrefdelay=1n
 .include fixture.inc
 .include ../cells/torrid_rail.spice
 
-* supply ramp, reference present from the start or arriving late
-vsupply VSUP 0 pwl(0 0 10u {vdd})
+* three power-ups in one run, 60 us apart
+* The sequencer's co-simulation can run only once, so the cases follow each other in time.
+vsupply VSUP 0 pwl(0 0 10u {vdd} 45u {vdd} 46u 0 60u 0 70u {vdd} 105u {vdd} 106u 0
++ 120u 0 130u {vdd} 165u {vdd})
 vtest TESTSOURCE 0 0
 vclock CLOCKSOURCE 0 0
-rload VOUT 0 {1.2/iload}
-vreference VR 0 pwl(0 0 {vrefdelay} 0 {vrefdelay+1u} {vref})
+
+* reference present for the first two, 12 us late for the third
+vreference VR 0 pwl(0 {vref} 105u {vref} 106u 0 132u 0 133u {vref})
+
+* loads: 12 kOhm always, and 121 Ohm more during the second power-up for 10 mA
+* The heavy load is a conductance, so it draws nothing before the output rises.
+rload VOUT 0 12k
+vheavy HEAVY 0 pwl(0 0 59u 0 59.1u 1 119u 1 119.1u 0)
+bheavy VOUT 0 i = v(VOUT)*v(HEAVY)/121.2
 
 .control
 set num_threads=1
 save v(VOUT)
+tran 10n 165u
 
-* cases: 0.1 mA, 10 mA, reference 12 us late at 0.1 mA
-set cases = ( light heavy lateref )
-set loads = ( 0.1m 10m 0.1m )
-set delays = ( 1n 1n 12u )
-set worst_settle = 0
-set worst_peak = 0
-foreach k 1 2 3
-  alterparam iload = $loads[$k]
-  alterparam vrefdelay = $delays[$k]
-  reset
-  tran 10n 40u
-  meas tran vfinal find v(VOUT) at=40u
-  meas tran peak max v(VOUT) from=0 to=40u
-  let band = abs(v(VOUT) - vfinal) - 24m
-  meas tran settled when band=0 fall=last
-  let settled_us = settled*1e6
-  echo "settle_$cases[$k]_us = $&settled_us"
-  echo "peak_$cases[$k]_v = $&peak"
-  let worst = max($worst_settle, settled_us)
-  set worst_settle = "$&worst"
-  let worst = max($worst_peak, peak)
-  set worst_peak = "$&worst"
-end
+* 0.1 mA
+meas tran final_light find v(VOUT) at=40u
+meas tran peak_light_v max v(VOUT) from=0 to=40u
+let band_light = abs(v(VOUT) - final_light) - 24m
+meas tran settled_light when band_light=0 fall=last from=0 to=40u
 
-* worst case over the three
-echo "settle_us = $worst_settle"
-echo "vout_peak_v = $worst_peak"
+* 10 mA
+meas tran final_heavy find v(VOUT) at=100u
+meas tran peak_heavy_v max v(VOUT) from=60u to=100u
+let band_heavy = abs(v(VOUT) - final_heavy) - 24m
+meas tran settled_heavy when band_heavy=0 fall=last from=60u to=100u
+
+* 0.1 mA, reference 12 us late
+meas tran final_lateref find v(VOUT) at=160u
+meas tran peak_lateref_v max v(VOUT) from=120u to=160u
+let band_lateref = abs(v(VOUT) - final_lateref) - 24m
+meas tran settled_lateref when band_lateref=0 fall=last from=120u to=160u
+
+* times from the start of each ramp, and the worst of the three
+let settle_light_us = settled_light*1e6
+let settle_heavy_us = (settled_heavy - 60u)*1e6
+let settle_lateref_us = (settled_lateref - 120u)*1e6
+let settle_us = max(max(settle_light_us, settle_heavy_us), settle_lateref_us)
+let vout_peak_v = max(max(peak_light_v, peak_heavy_v), peak_lateref_v)
+print settle_light_us settle_heavy_us settle_lateref_us settle_us vout_peak_v
 .endc
 .end

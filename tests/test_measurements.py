@@ -75,7 +75,7 @@ def test_startup_takes_the_worst_case(tmp_path, standin, settle, peak):
 def test_startup_without_output_fails(tmp_path):
     values, log = figures(tmp_path, "startup", "output_dead")
     assert not isinstance(values.get("settle_us"), float)
-    assert "settled when band=0 fall=last failed" in log
+    assert "meas tran settled_light when band_light=0 fall=last from=0 to=40u failed" in log
 
 
 def test_psrr_reads_the_right_frequencies(tmp_path):
@@ -131,4 +131,8 @@ def test_selftest_fail_needs_every_case(tmp_path, standin, flags):
 def test_function_error_at_both_loads(tmp_path):
     values, _ = figures(tmp_path, "func", "func_known")
     assert values["vout_err_mv"] == pytest.approx(25.0, abs=0.2)
-    assert values["vout_err_testhigh_mv"] == pytest.approx(30.0, abs=0.2)
+
+
+def test_output_before_code_zero_with_test_high(tmp_path):
+    values, _ = figures(tmp_path, "selftest", "selftest_flags")
+    assert values["vout_err_testhigh_mv"] == pytest.approx(15.0, abs=0.2)

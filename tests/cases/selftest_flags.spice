@@ -1,7 +1,7 @@
-* result pins set per case: PASS is high only with no external load
+* result pins per test: PASS is high only after the first test, with no external load
 
 .subckt torrid_rail VIN VSS VOUT VREF VDD12 TEST CLK PASS DONE
-vout VOUT VSS 1.2
-bpass PASS VSS v = iload < 50u ? 1.2 : 0
-vdone DONE VSS pwl(0 0 100u 0 100.1u 1.2)
+vout VOUT VSS 1.215
+vpass PASS VSS pwl(0 0 95u 0 95.1u 1.2 104u 1.2 104.1u 0)
+vdone DONE VSS pwl(0 0 100u 0 100.1u 1.2 104u 1.2 104.1u 0 190u 0 190.1u 1.2)
 .ends torrid_rail

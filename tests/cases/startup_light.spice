@@ -1,10 +1,8 @@
 * start-up waveforms, the light-load case is the slowest and highest
 
 .subckt torrid_rail VIN VSS VOUT VREF VDD12 TEST CLK PASS DONE
-vlight LIGHT VSS pwl(0 0 21u 1.3 22u 1.2)
-vheavy HEAVY VSS pwl(0 0 14u 1.22 15u 1.2)
-vlate LATE VSS pwl(0 0 11u 1.21 12u 1.2)
-bout VOUT VSS v = vrefdelay > 1u ? v(LATE) : (iload > 1m ? v(HEAVY) : v(LIGHT))
+vout VOUT VSS pwl(0 0 21u 1.3 22u 1.2 46u 1.2 47u 0 60u 0 74u 1.22 75u 1.2 106u 1.2 107u 0
++ 120u 0 131u 1.21 132u 1.2)
 rpass PASS VSS 1meg
 rdone DONE VSS 1meg
 .ends torrid_rail

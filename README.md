@@ -1,0 +1,77 @@
+# torrid-rail
+
+torrid-rail is a capless low-dropout regulator for the IHP SG13G2 process. It makes 1.2 V at 0.1 to 10 mA from a 3.0 to 3.6 V rail into the 100 pF of on-chip decoupling (cap_cmim) of the digital block that it feeds, with no external capacitor. Its main figure is the rejection of that rail at 100 kHz.
+
+The error amplifier is a high-gain current conveyor (CCII∞, after *CMOS Current Amplifiers: Speed versus Nonlinearity*, section 4.4). The feedback divider tap is the conveyor's X terminal, held at the 0.6 V reference, so the divider's upper resistor turns the output error into a current. That current leaves the conveyor at Z, a high-impedance gain node, which drives the pass gate through a PMOS source follower. The loop transconductance is 1/R1 and does not depend on R2, so the output level can be set through R2 without moving the loop's poles.
+
+```
+                    VIN ───────────────┬──────────────┬───────────┐
+                                       │ C_Z          │           │
+ VREF ─Rs─► Y ┌──────────┐ Z (gain node)      ┌───────┐  PG  ┌──────┐
+              │  ccii    ├───────────────────►│ sfbuf ├─────►│ pass │
+         ┌───►│ X        │                    └───────┘      └──┬───┘
+         │    └────▲─────┘                                      │ VOUT ──► load, 100 pF
+         │  FB     │ bias currents                              │
+         └─────────┼──────── divider: R1 ∥ C_c from VOUT, R2 to VSS
+           ┌───────┴──┐
+           │  bias    │  beta multiplier with start-up, BGOOD flag
+           └──────────┘
+ self-test: ladder on VOUT ─► wcomp (clocked) ─► levelshift ─► sequencer (1.2 V) ─► sink codes
+```
+
+A self-test runs when TEST is high: a SystemVerilog sequencer steps a switched load sink through eight codes from 0 to 10 mA and samples a clocked window comparator at each code. PASS is latched only when every sample lies between 1.14 and 1.26 V.
+
+RESULTS_HERE
+
+## Pins
+
+| Pin | Domain | Function |
+|---|---|---|
+| VIN | 3.0 to 3.6 V | Supply of every analog block |
+| VSS | 0 V | Ground |
+| VOUT | 1.2 V | Regulated output, 0.1 to 10 mA, 100 pF cap_cmim on the bench |
+| VREF | 0.6 V | Reference input, driven through 10 kOhm on every bench |
+| VDD12 | 1.08 to 1.32 V | Logic supply |
+| TEST | VDD12 | High runs the self-test, low holds the sequencer in reset and the test block off |
+| CLK | VDD12 | Tester clock, at most 2 MHz during the self-test |
+| PASS, DONE | VDD12 | Self-test result, valid while DONE is high |
+
+While TEST is high, the digital block on VOUT must draw no more than 0.1 mA. The sink adds up to 10 mA, and a larger external load would either mask the pull-up fault or take the regulator past its rating.
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cells/torrid_rail.spice` and the self-test wiring `cells/testblock.spice` only connect the blocks.
+
+| Cell | Contents |
+|---|---|
+| `bias` | Beta-multiplier reference on rppd with a start-up that turns itself off, three 5 uA outputs and the BGOOD flag |
+| `ccii` | Conveyor: PMOS input pair on Y and X, common-gate output whose source is X and whose drain is Z, matched current sources, C_Z, and the Z clamp with a bounded release while BGOOD is low |
+| `sfbuf` | PMOS source follower to the pass gate, with a current that rises with load from the pass replica, a class-B boost on fast output dips, and the pass-gate clamp |
+| `pass` | sg13_hv_pmos pass device, 800/0.45 um, with a 1:800 replica |
+| `divider` | R1 = R2 = 60 kOhm in matched 10 kOhm rppd units, C_c = 2 pF across R1 |
+| `ladder` | rppd ladder 189 : 20 : 190 with taps T114 and T126, switched off while the test is off |
+| `wcomp` | Two clocked comparators of the taps against VREF, with continuous preamplifiers |
+| `sink` | Three binary-weighted NMOS sinks, full scale 10 mA, with an LSB taken from VREF across rppd |
+| `levelshift` | Shifters between VDD12 and a local rail one VGS below VIN, and the local rail itself |
+| sequencer | `logic/sequencer.sv`, simulated in ngspice through d_cosim and Icarus, outputs through the kit's sg13g2 buffers |
+
+## Using the project
+
+You need ngspice 45 with the XSPICE code models, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+Two commands do all the set-up and work:
+
+```
+make          # build the sequencer and run the whole regulator at the typical corner
+make test     # measurement tests, then `signoff run signoff/torrid_rail.toml` and the open items
+```
+
+CI runs `.ci/run`, which installs the Debian packages that the tests use and then calls `make test`. `signoff sim signoff/torrid_rail.toml BENCH --corner tt` runs one bench at one corner.
+
+The benches are plain ngspice decks in `benches/`. The measurement code in them is checked by `tests/test_measurements.py`, which runs each deck around stand-in circuits with known answers from `tests/cases/`.
+
+## Documents
+
+- `doc/design_review.rst`: the faults found in the plan before design, with the fix and the bench that covers each.
+- `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `signoff/pending`: every row, block and planted fault that is not met or not built yet, with its reason.
