@@ -1,25 +1,31 @@
 * output level over supply and load from operating points
 
-.param vdd=3.3 vlogic=1.2 vref=0.6
-.include fixture.inc
-.include ../cells/torrid_rail.spice
+.param vdd=3.3 vref=0.6
+.include ../cells/torrid_core.spice
 
-vreference VR 0 {vref}
+* supply and reference
+* The core is simulated without the test block, whose ladder and sink are off while TEST is low.
 vsupply VSUP 0 {vdd}
-vtest TESTSOURCE 0 0
-vclock CLOCKSOURCE 0 0
+rsupply VSUP VIN 1
+vreference VR 0 {vref}
+rreference VR VREF 10k
 
-* load, 12 kOhm for 0.1 mA plus a current that the sweep sets to 0 or 9.9 mA
+* regulator core and its output capacitor
+xdut VIN 0 VOUT VREF IBWC BGOOD torrid_core
+xoutputcap VOUT 0 cap_cmim w=258u l=258u
+
+* load, 12 kOhm for 0.1 mA plus 121 Ohm that the sweep switches in for 10 mA
+* The heavy load is a conductance, so ngspice's transient operating point never pulls VOUT below ground.
 rload VOUT 0 12k
-iextra VOUT 0 0
+vheavy HEAVY 0 0
+bheavy VOUT 0 i = v(VOUT)*v(HEAVY)/121.2
 
 .control
 set num_threads=1
 save v(VOUT)
 
-* sweep the supply over its whole range at both load ends in one analysis
-* The sequencer's co-simulation can run only once, so the deck holds a single sweep.
-dc vsupply 3.0 3.6 0.3 iextra 0 9.9m 9.9m
+* sweep the supply over its whole range at both load ends
+dc vsupply 3.0 3.6 0.3 vheavy 0 1 1
 let error = abs(v(VOUT) - 1.2)
 let light_err = 1000*vecmax(error[0,2])
 let heavy_err = 1000*vecmax(error[3,5])

@@ -1,19 +1,12 @@
 * torrid-rail top level
 
+.include torrid_core.spice
 .include testblock.spice
 
 .subckt torrid_rail VIN VSS VOUT VREF VDD12 TEST CLK PASS DONE
 
-* reference and start-up
-xbias VIN VSS IBCC IBSF IBWC BGOOD bias
-
-* error amplifier, X on the divider tap
-xccii VREF FB FB Z VIN VSS IBCC BGOOD ccii
-xdivider VOUT FB VSS divider
-
-* gate buffer and pass device
-xsfbuf Z PG VOUT VIN VSS ISENSE IBSF BGOOD sfbuf
-xpass PG VIN VOUT ISENSE pass
+* regulator
+xcore VIN VSS VOUT VREF IBWC BGOOD torrid_core
 
 * self-test
 xtest VIN VSS VOUT VREF VDD12 TEST CLK PASS DONE IBWC BGOOD testblock

@@ -32,30 +32,32 @@ cases (S1 to S4) came from a later reading of the plan.
        degrees.
      - high
      - Follower current rises with load from the pass replica. C_c is
-       2.0 pF and C_Z about 2.6 pF. The X loop is kept fast.
+       2.0 pF and C_Z 2.4 pF. The X current reaches Z through a common-gate
+       device with no mirror in the path, so X stays a virtual ground up to
+       the crossover.
      - ``loop`` at 0.1 and 10 mA (locked rows), at 20 uA, 1 mA and the
        sink's top code (project rows), and ``xloop``
    * - R3
      - 0.1 to 10 mA in 1 us. The pass gate must cross weak inversion before
        the load current is met, so the dip is 139 to 311 mV without help.
      - high
-     - A class-B boost in ``sfbuf`` pulls the pass gate down while VOUT
-       falls fast, and carries no small-signal gain.
+     - A class-B boost in ``sfbuf`` pulls Z, and with it the pass gate,
+       down while VOUT falls fast, and carries no small-signal gain.
      - ``loadstep`` at every corner, ``loop`` with the boost in place
    * - R4
      - The PMOS output device at X runs at 2.4 to 3.0 V while its copy at Z
        sees 1 V or less. The channel-length error moves VOUT by 10 to 48 mV
        and tracks VIN.
      - medium
-     - The X output devices are cascoded and each copy runs at the same VDS
-       as the device that it copies.
+     - The X sink and its reference diode run at the same VDS, because the
+       diode's cascode is driven from the follower output.
      - ``dc`` over VIN 3.0, 3.3 and 3.6 V with 30 mismatch samples, ``psrr``
    * - R5
      - Z current imbalance of 0.16 uA (1 sigma) for 200 um² copies gives
        28 mV at VOUT (3 sigma).
      - high
-     - The copies are degenerated with rppd. The conveyor is budgeted at
-       55 uA and the whole regulator at 105 uA.
+     - The current sources are rppd-degenerated units in whole ratios. The
+       conveyor draws 50 uA and the whole regulator about 101 uA at typical.
      - ``dc`` (row ``vout_accuracy``), ``iq``
    * - R6
      - PSRR at 100 kHz from loop gain alone is 27 to 34 dB, and every

@@ -28,7 +28,8 @@ Main loop unstable with the first conveyor
    the loop's phase lead, was lost. The main loop had 18 degrees of margin at
    0.1 mA and 0 degrees at 10 mA, and the 10 mA step oscillated between 0.5
    and 2.5 V. The conveyor was redrawn so that the X current reaches Z
-   through a common-gate device with no mirror in the path.
+   through a common-gate device whose source is X and whose drain is Z, with no
+   mirror in the path. The margins are now 57 and 73 degrees at typical.
 
 Figure names shifted in the benches
    ngspice list variables are indexed from 1. With ``foreach k 0 1 ...`` the
@@ -39,3 +40,130 @@ Comparison read as a file redirect
    ``let flag = (a > 0.6)`` in a control block is parsed as an output
    redirect, so the self-test flags were never computed. The benches use
    ``gt`` and ``lt``.
+
+Conveyor follower too slow with plain diode loads
+   The first conveyor's Y-to-X follower crossed over at 5 to 7 MHz. Quarter-size
+   cross-coupled loads raised its gain by 1.6 at 62 to 72 degrees of margin. A
+   half-size ratio dropped the margin to 49 degrees. This cell was later
+   replaced (see above).
+
+Conveyor input pair in triode at fast and hot
+   With a 120/0.5 um pair and its wells on the tail, the pair's VSG fell below
+   the load-diode voltage and the follower slowed to 4.5 MHz. The pair wells
+   now go to VIN, so the body effect lifts the tail.
+
+Z copy error from unequal VDS
+   The sink reference diode ran at about 1 V VDS while the X sink was near
+   triode at 0.3 V, a systematic Z imbalance of 90 to 150 nA. The sink pair is
+   now 60/5 um at a 0.2 V degeneration drop, and the diode's cascode is driven
+   from the follower output so that the diode sits at the X voltage.
+
+Start-up overshoot to 1.31 V at fast and hot
+   The bias cell pulls IBCC near VSS during its start-up kick, and 3 pF of
+   PMOS gate area on IBCC recovered too slowly, so the conveyor came up late.
+   The current-source units were shrunk from 24/6 to 20/4 um.
+
+VOUT at 2.2 to 2.4 V when VREF arrives late at fast and hot
+   With the follower output low, the diode cascode of the X sink was off, the
+   sink gate line rose to VIN and the X sink pulled Z down. A small diode from
+   that line to the diode drain (``xmndl``), off in normal operation, holds it.
+
+Phase margin at 20 uA below 35 degrees at fast and hot
+   With C_Z = 2.6 pF the 20 uA case had 34.4 degrees. C_Z is now 2.4 pF and
+   0.36 pF on the follower output sets its loop near 10 MHz, giving 35.1
+   degrees.
+
+Bias start-up deadlock in the cascoded core
+   Injecting start-up current only into the NMOS gate line left the cascode
+   gate at 0 V, so nothing flowed until VIN reached about 2.4 V. The start-up
+   now injects into both lines.
+
+Bias core needed 2.4 V of headroom
+   A stacked-diode PMOS cascode in the core needed two VSG plus headroom and
+   started late at slow and cold. It was replaced by a long-channel simple
+   mirror, with a long M2 cascode for line rejection.
+
+Bias good-detector oscillated
+   An oversized hysteresis device (4/2 um) added 10% of the core current
+   instead of 10% of the replica, so the comparator never read good and the
+   core swung between 4 and 14 uA. The device is now 2/2 um.
+
+BGOOD glitch during start-up
+   The good-detector read good briefly while the cascode line lagged, and
+   BGOOD pulsed to 0.23 V. Kicking both core lines and a stronger 20/1 um
+   replica cascode removed it.
+
+Sink lost regulation at slow and cold
+   A stacked-diode PMOS cascode left the V-to-I follower only 0.5 V, so code 7
+   gave 8.1 mA. A wide-swing cascode with its own bias gives 9.17 mA.
+
+Timestep failures from 20 um long devices
+   Thick-oxide devices with L = 20 um in the test block stopped the transient
+   on the first edge. The bleed and pull-up devices are now at most 10 um
+   long.
+
+Sequencer clocked twice per edge
+   An adc_bridge with different low and high thresholds gives an unknown
+   value between them, and Icarus counted 0 to X to 1 as two clock edges. The
+   sequence ran about 1.6 times too fast. The bridge now has one threshold at
+   half of VDD12.
+
+Up-shifter reset crowbar
+   The reset side of the up-shifter was driven only by a ratioed inverter,
+   which drew slow crowbar current and pulled the local rail down. An inverse
+   of the input on VDD12 now drives the reset edge.
+
+Hold latch pumped above the local rail
+   A NOR hold latch had floating series nodes that were pumped 0.17 V above the
+   local rail. It was replaced by cross-coupled inverters with NMOS set and
+   reset.
+
+Latches resting at their balance point
+   In the DC solution the hold latch could rest at its balance point, pulling
+   the local rail to 2.30 V. ENLRN now clears it while the test is off, and
+   the BGOOD pass gate has a keeper on the local rail.
+
+Up-shifter stuck with VDD12 absent at slow and cold
+   The default pull-up of the up-shifter, biased from the bleed, carried only
+   picoamperes, so the shifter stuck in contention with the local rail at
+   1.74 V and drew 18.8 uA. The pull-ups now have their gates on VSS.
+
+Comparator readings wrong under mismatch
+   A 10/1 um preamplifier pair with a 2/2 um load read wrong in 1 of 10
+   mismatch samples, because the taps have only 5 mV of margin at 1.164 and
+   1.236 V. The pair is now 20/2 um in its own n-well with a 4/8 um load.
+
+Local rail dipped on each strobe
+   A 0.5 pF decoupling capacitor let the local rail dip 0.36 V on every strobe
+   edge. It is now 2 pF.
+
+Timestep failures at strobe edges
+   One to five of ten mismatch runs of the comparator bench stopped with
+   "timestep too small" at strobe edges, with no single node to blame. The
+   ``wcomp`` bench now limits the time step to 0.5 ns.
+
+Co-simulation runs only once in a deck
+   A deck that ran a second analysis after ``reset`` stopped with "This VVP
+   simulation has already run and can not be reused", and ngspice then
+   reported zero co-simulator ports. Every bench that contains the sequencer
+   now runs one analysis. The start-up cases follow each other in one
+   transient, the two self-tests are separated by a short reset of TEST, and
+   ``dc`` sweeps supply and load in one nested sweep.
+
+Operating point not found with the test block present
+   Gmin and source stepping failed on the whole regulator because the
+   switched-off ladder and sink gates have no DC path. ``rshunt=1e12`` puts
+   1 TOhm from every node to ground. The operating point is still found only
+   by ngspice's transient fallback, so the benches that need it take about
+   half a minute longer.
+
+Pull-up fault missed at -40 C with 0.1 mA of external load
+   With the 10 kOhm rhigh from VIN, a 0.1 mA external load and the 6.4 uA
+   ladder, VOUT settled at 1.254 V at slow and cold, inside the window, and
+   the self-test latched PASS. The rhigh rises by about 15% at -40 C, so its
+   current barely exceeds the loads. A 1.1 uA ladder (28 kOhm units) lifted
+   VOUT to 1.283 V, but the comparator kickback then upset the taps and the
+   ``wcomp`` bench misread 1.13 and 1.27 V. The ladder now draws 3.2 uA
+   (9.5 kOhm units), which reads correctly at every corner and mismatch
+   sample and lifts the faulty VOUT to 1.271 V, so the self-test reports FAIL
+   at slow and cold with 0.1 mA as well. The margin at T126 is only 5.5 mV.

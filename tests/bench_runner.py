@@ -37,9 +37,9 @@ def run(bench, standin, folder, params=None):
     """Run benches/BENCH.sp with the cells taken from tests/cases/STANDIN.spice. Returns (values, log)."""
     pdk = os.environ["PDK_ROOT"]
     cells = (CASES / f"{standin}.spice").read_text()
-    body = _inline(ROOT / "benches" / f"{bench}.sp", {"../cells/torrid_rail.spice": cells})
+    body = _inline(ROOT / "benches" / f"{bench}.sp", {"../cells/torrid_rail.spice": cells, "../cells/torrid_core.spice": cells})
     body = body.split("\n", 1)[1]
-    if "torrid_rail.spice" not in (ROOT / "benches" / f"{bench}.sp").read_text():
+    if "cells/torrid_" not in (ROOT / "benches" / f"{bench}.sp").read_text():
         body = cells + "\n" + body
     extra = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
     body = body.replace("\n.control", "\n" + extra + ".control", 1)

@@ -90,11 +90,20 @@ def test_ground_current_excludes_the_load(tmp_path):
     assert values["ignd_ua"] == pytest.approx(50.0, abs=0.5)
 
 
-@pytest.mark.parametrize("standin, worst, line", [("dc_heavy", 20.0, 6.0), ("dc_light", 36.0, 6.0)])
-def test_dc_error_takes_the_worst_load_and_supply(tmp_path, standin, worst, line):
+def stand_in_output(supply, heavy, offset, slope):
+    """Output of the dc stand-ins, V = 1.2 + 0.01 (VIN - 3) + offset - slope * I, with I the load current."""
+    conductance = 1 / 12e3 + (1 / 121.2 if heavy else 0)
+    return (1.2 + 0.01 * (supply - 3.0) + offset) / (1 + slope * conductance)
+
+
+@pytest.mark.parametrize("standin, offset, slope", [("dc_heavy", 0, 2), ("dc_light", 3 * 0.0101, 3)])
+def test_dc_error_takes_the_worst_load_and_supply(tmp_path, standin, offset, slope):
     values, _ = figures(tmp_path, "dc", standin)
-    assert values["vout_err_mv"] == pytest.approx(worst, abs=0.1)
-    assert values["line_mv"] == pytest.approx(line, abs=0.1)
+    errors = [abs(stand_in_output(supply, heavy, offset, slope) - 1.2) * 1e3 for heavy in (False, True) for supply in (3.0, 3.3, 3.6)]
+    line = (stand_in_output(3.6, True, offset, slope) - stand_in_output(3.0, True, offset, slope)) * 1e3
+    assert max(errors[:3]) != pytest.approx(max(errors[3:]), abs=1.0)
+    assert values["vout_err_mv"] == pytest.approx(max(errors), abs=0.05)
+    assert values["line_mv"] == pytest.approx(line, abs=0.05)
 
 
 def test_noise_of_a_known_resistor(tmp_path):

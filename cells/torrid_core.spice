@@ -1,0 +1,16 @@
+* torrid-rail regulator core
+
+.subckt torrid_core VIN VSS VOUT VREF IBWC BGOOD
+
+* reference and start-up
+xbias VIN VSS IBCC IBSF IBWC BGOOD bias
+
+* error amplifier, X and its sense on the divider tap
+xccii VREF FB FB Z VIN VSS IBCC BGOOD ccii
+xdivider VOUT FB VSS divider
+
+* gate buffer and pass device
+xsfbuf Z PG VOUT VIN VSS ISENSE IBSF BGOOD sfbuf
+xpass PG VIN VOUT ISENSE pass
+
+.ends torrid_core
