@@ -101,8 +101,9 @@ cases (S1 to S4) came from a later reading of the plan.
        VOUT. At 0.5 mA with the pull-up a faulty part passes, and at 10 mA
        plus code 7 a correct part drops out at slow and cold.
      - medium
-     - The pin table and datasheet limit the external load to 0.1 mA while
-       TEST is high.
+     - The pin table limits the external load to 0.1 mA while TEST is high.
+       The ladder was lightened to 3.2 uA, because with 6.4 uA the pull-up
+       left VOUT at 1.254 V at slow and cold with 0.1 mA.
      - ``selftest`` and ``selftest_pullup`` with no external load and with
        0.1 mA
    * - S2
@@ -112,14 +113,16 @@ cases (S1 to S4) came from a later reading of the plan.
      - medium
      - The bench also drives 1.164 and 1.236 V, which must read inside the
        window, with fixed-seed mismatch samples.
-     - ``wcomp`` (project row ``wcomp_window``)
+     - ``wcomp`` (project row ``window_comparator_mismatch``, 10 samples at
+       every corner)
    * - S3
      - A ``dc`` bench that reads VIN only from the corner never sees 3.6 V
        at slow and cold or 3.0 V at fast and hot.
      - medium
      - ``dc`` sweeps VIN over 3.0, 3.3 and 3.6 V at both load ends in every
        corner and sample.
-     - ``dc`` (row ``vout_accuracy``, figure ``line_mv``)
+     - ``dc`` (row ``vout_accuracy`` with 30 samples at tt, project row
+       ``vout_accuracy_corners`` at every corner, figure ``line_mv``)
    * - S4
      - BGOOD rests at VIN, so a shifter that takes it directly holds 3.6 V
        on a gate. A local rail with no static current floats up to
@@ -127,4 +130,5 @@ cases (S1 to S4) came from a later reading of the plan.
      - medium
      - The shifter takes a copy of BGOOD limited to the local rail, and the
        rail has a small permanent bleed.
-     - ``wcomp`` figure ``vgs_max_v`` at the fast corner
+     - ``wcomp`` figure ``vgs_max_v`` at the fast corner (test block only,
+       with TEST low, where the rail is highest)

@@ -21,7 +21,30 @@ The error amplifier is a high-gain current conveyor (CCII∞, after *CMOS Curren
 
 A self-test runs when TEST is high: a SystemVerilog sequencer steps a switched load sink through eight codes from 0 to 10 mA and samples a clocked window comparator at each code. PASS is latched only when every sample lies between 1.14 and 1.26 V.
 
-RESULTS_HERE
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), from one `signoff run signoff/torrid_rail.toml` of commit c52a488 in a clean clone. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
+
+| Figure | Specification | Worst | Where |
+|---|---|---|---|
+| \|VOUT - 1.2 V\|, whole circuit after start-up, 0.1 and 10 mA | ≤ 36 mV | 8.7 mV | fast_hot (0.55 mV at tt) |
+| \|VOUT - 1.2 V\|, VIN 3.0 to 3.6 V, 0.1 and 10 mA, 30 mismatch samples | ≤ 36 mV | 5.9 mV | tt, sample 15 |
+| PSRR at 100 kHz, 10 mA | ≥ 26 dB | 44.8 dB | fast_hot |
+| PSRR at 1 MHz, 10 mA (stretch) | ≥ 15 dB | 32.0 dB | slow_cold |
+| Undershoot, 0.1 to 10 mA in 1 us | ≤ 180 mV | 116 mV | fast_hot |
+| Settling error from 3 us after the edge | ≤ 24 mV | 1.2 mV | slow_cold |
+| Phase margin at 0.1 mA | ≥ 45° | 52.4° | fast_hot |
+| Phase margin at 10 mA | ≥ 45° | 71.9° | fast_hot |
+| Phase margin of the conveyor's Y-to-X loop | ≥ 45° | 58.3° | slow_cold |
+| Start-up settling from a 10 us VIN ramp | ≤ 20 us | 13.7 us | slow_cold |
+| Start-up peak | ≤ 1.32 V | 1.217 V | fast_hot |
+| Reference start-up to 90% | ≤ 10 us | 7.3 us | slow_cold |
+| Ground current at 0.1 mA, TEST low | ≤ 150 uA | 104.5 uA | tt |
+| Self-test PASS on a correct regulator, no load and 0.1 mA | 1 | 1 | every corner |
+| Self-test FAIL with 10 kOhm rhigh pull-up, no load and 0.1 mA | 1 | 1 | every corner |
+| Output noise, 10 Hz to 100 kHz, from .noise (stretch) | ≤ 60 uVrms | 58.6 uVrms | fast_hot |
+
+The model's PSRR agreement and the sequencer's bench, reset test and flow are not built yet, and stand as open items in `signoff/pending`. The whole run took about 38 minutes on 8 cores, longer than the 30 minutes that CI aims at. Most of it is the two 200 us self-test transients at each corner.
 
 ## Pins
 
@@ -40,12 +63,12 @@ While TEST is high, the digital block on VOUT must draw no more than 0.1 mA. The
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cells/torrid_rail.spice` and the self-test wiring `cells/testblock.spice` only connect the blocks.
+Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cells/torrid_rail.spice`, the regulator core `cells/torrid_core.spice` and the self-test wiring `cells/testblock.spice` only connect the blocks. The `dc` bench simulates the core alone, because the test block is off while TEST is low and the co-simulated sequencer can run only one analysis per deck.
 
 | Cell | Contents |
 |---|---|
 | `bias` | Beta-multiplier reference on rppd with a start-up that turns itself off, three 5 uA outputs and the BGOOD flag |
-| `ccii` | Conveyor: PMOS input pair on Y and X, common-gate output whose source is X and whose drain is Z, matched current sources, C_Z, and the Z clamp with a bounded release while BGOOD is low |
+| `ccii` | Conveyor: PMOS input pair on Y and XS (the sense of X), common-gate device whose source is X and whose drain is Z, matched current sources, C_Z of 2.4 pF, and the Z clamp with a bounded release while BGOOD is low |
 | `sfbuf` | PMOS source follower to the pass gate, with a current that rises with load from the pass replica, a class-B boost on fast output dips, and the pass-gate clamp |
 | `pass` | sg13_hv_pmos pass device, 800/0.45 um, with a 1:800 replica |
 | `divider` | R1 = R2 = 60 kOhm in matched 10 kOhm rppd units, C_c = 2 pF across R1 |
