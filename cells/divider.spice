@@ -3,7 +3,7 @@
 .subckt divider VOUT FB VSS
 
 * upper leg R1, six 10 kOhm units
-* 2 um wide for matching, 77.1 um long gives 10.0 kOhm with the heads
+* 2 um wide for matching, 77.1 um long gives 10.0 kOhm with the heads, 60 kOhm sets the 10 uA divider
 xr1a VOUT n1 VSS rppd w=2u l=77.1u
 xr1b n1 n2 VSS rppd w=2u l=77.1u
 xr1c n2 n3 VSS rppd w=2u l=77.1u
