@@ -1,7 +1,11 @@
 Design failures
 ===============
 
-Each entry gives what went wrong during design, its cause and the fix.
+Each entry gives what went wrong during design, its cause and the fix. The
+figures in these entries are from schematic simulations made while the block
+was designed, with plain ngspice or ``signoff sim`` at the corner named (typical
+where none is named). Those runs are not kept. The current figures are in the
+results table of the README.
 
 Gate buffer boost oscillated
    The first boost in ``sfbuf`` switched a 20/0.45 um NMOS fully onto the
