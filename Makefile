@@ -1,27 +1,35 @@
 # torrid-rail build and sign-off
 
 CONFIG := signoff/torrid_rail.toml
+BLOCKS := bias
 PYTHON ?= /usr/bin/python3
+PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 
 include logic/logic.mk
 
-.PHONY: all func test unit signoff pending clean
+.PHONY: all func test unit layout signoff pending clean
 
 all: func
 
 # whole regulator at typical
-func: logic
+func: logic layout
 	signoff sim $(CONFIG) func --corner tt -j 1
 
 # everything CI runs
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+# drawn blocks, written to build/gds
+layout:
+	@mkdir -p build/gds
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py || exit 1; done
+
+signoff: logic layout
 	signoff run $(CONFIG) -j $(JOBS)
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml -j $(JOBS) || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -86,14 +86,4 @@ xpb BGOOD vp VIN VIN sg13_hv_pmos w=8u l=8u
 xcvp VIN vp cap_cmim w=18u l=18u
 xcvn vn VSS cap_cmim w=18u l=18u
 
-* wire-load estimates
-cwvn vn VSS 10f
-cwvnc vnc VSS 10f
-cwvp vp VSS 10f
-cwkick kick VSS 5f
-cwgood BGOOD VSS 20f
-cwcc IBCC VSS 20f
-cwsf IBSF VSS 20f
-cwwc IBWC VSS 20f
-
 .ends bias

@@ -171,3 +171,22 @@ Pull-up fault missed at -40 C with 0.1 mA of external load
    (9.5 kOhm units), which reads correctly at every corner and mismatch
    sample and lifts the faulty VOUT to 1.271 V, so the self-test reports FAIL
    at slow and cold with 0.1 mA as well. The margin at T126 is only 5.5 mV.
+
+Bias ports left floating in the extracted netlist
+   The first bias layout put each port label on a Metal3 pin shape that
+   reached past the end of its track. Magic keeps a pin shape only where the
+   metal itself is drawn, so IBCC, IBSF and IBWC were labelled on nothing and
+   LVS found those ports without their cascode drains. The labels now sit on
+   the end of the track.
+
+Bias mirror wells apart from VIN
+   The well-tie rows above and below the PMOS mirror were joined only to the
+   sources, so LVS found the PMOS bodies and sources on a net of their own.
+   The two tie rows are now joined at both ends and dropped to the VIN track.
+
+Off-grid vias and notches in the first bias layout
+   Vias spread evenly along the drain strips landed off the 5 nm grid (136
+   Via1 errors in the kit's deck), and two drops of one net placed less than
+   a track pitch apart left Metal3 and Metal4 notches and a Via3 spacing
+   error. Every drawn coordinate is now snapped to 5 nm, and drops of one
+   net either share their x or keep a full pitch apart.
