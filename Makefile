@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 include logic/logic.mk
 
-.PHONY: all func test unit layout signoff pending clean
+.PHONY: all func test unit layout rules signoff pending clean
 
 all: func
 
@@ -17,7 +17,7 @@ func: logic layout
 	signoff sim $(CONFIG) func --corner tt -j 1
 
 # everything CI runs
-test: unit layout signoff pending
+test: unit layout rules signoff pending
 
 unit: logic
 	$(PYTHON) -m pytest -q tests
@@ -26,6 +26,10 @@ unit: logic
 layout:
 	@mkdir -p build/gds
 	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py || exit 1; done
+
+# own measurement of the kit rules LU.b and wide-metal spacing
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(BLOCKS:%=build/gds/%.gds)
 
 signoff: logic layout
 	signoff run $(CONFIG) -j $(JOBS)
