@@ -141,11 +141,12 @@ class Mos:
         """Candidate points and lowest metal of a terminal, in top-cell coordinates."""
         wf = self.w_finger
         steps = int((self.strips[-1] - self.strips[0]) / 0.2) + 1
-        points = [self.strips[0] + 0.2 * k for k in range(steps)]
+        points = [self.strips[0] + 0.2 * k for k in range(steps)] + self.drains
         if terminal == "g":
             points = [x for x in points if all(abs(x - xd) > 0.55 for xd in self.drains)]
             y, low, middle = wf + 0.4, 1, self.sources[len(self.sources) // 2]
         elif terminal == "d":
+            points = [x for x in points if all(abs(x - xd) < 0.01 or abs(x - xd) > 0.55 for xd in self.drains)]
             y, low, middle = wf + 1.15, 2, self.drains[len(self.drains) // 2]
         else:
             y, low, middle = -0.7, 1, (self.strips[0] + self.strips[-1]) / 2
