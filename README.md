@@ -23,7 +23,7 @@ A self-test runs when TEST is high: a SystemVerilog sequencer steps a switched l
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one `signoff run signoff/torrid_rail.toml` of commit c52a488 in a clean clone. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
+Every figure below is from the schematic, before any block was drawn, from one `signoff run signoff/torrid_rail.toml` of commit c52a488 in a clean clone. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
@@ -78,15 +78,35 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cell
 | `levelshift` | Shifters between VDD12 and a local rail one VGS below VIN, and the local rail itself |
 | sequencer | `logic/sequencer.sv`, simulated in ngspice through d_cosim and Icarus, outputs through the kit's sg13g2 buffers |
 
+## Layout
+
+The bias reference is drawn by `layout/bias.py`, a KLayout script that places the kit's PCells (library SG13_dev) one at a time and draws its own wires. `make layout` runs it under `$PYTHON_EXE`, the Python that has the klayout module, and writes `build/gds/bias.gds`. A picture of the block is in `doc/bias_layout.png`, made by `layout/plot.py`.
+
+Each transistor is a PCell whose gate fingers are strapped above the channel, whose sources are joined below it and whose drains are lifted to a Metal2 bar. Every terminal drops on Metal4 to a Metal3 track of its net in the channel beside its row, and a Metal4 spine at the left edge joins the tracks of one net in different channels. The MIM capacitors sit inside the block's guard ring, and every N+ area lies within 20 um of a substrate tie row.
+
+| Block | Group | Arrangement |
+|---|---|---|
+| `bias` | K = 4 core device and its unit | One row with the four K units around the unit (B B A B B), the output and replica units mirrored about them, a dummy at each end |
+| `bias` | Reference and replica resistors | 2/67.7 um rppd units in one row, reference units in the middle, replica units on both sides, a dummy at each end |
+| `bias` | PMOS mirror | One row, the two 16/8 um devices as 8/8 um units in the order A B B A, a dummy at each end |
+
+A drawn block loses the estimated wire loads of its schematic and gets a configuration of its own. `signoff run signoff/bias.toml` runs the kit's DRC deck, LVS, capacitance extraction and the `biasstart` bench on the extracted netlist at all three corners. In `signoff/torrid_rail.toml` the block's `[[cell]]` entry makes every regulator bench simulate its extracted netlist.
+
+| Figure | Specification | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Reference start-up to 90%, extracted `bias` | ≤ 10 us | 4.84 us | 6.45 us | 3.84 us |
+
+`make rules` runs `layout/rules.py` on every drawn block. It measures two of the kit's rules again in the project's own code: LU.b (every part of an N+ area outside an n-well within 20 um of a substrate tie) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It prints the number of violations of each rule for each GDS and fails on any violation or on a file that is missing or cannot be read. Its layer numbers come from the kit's layer properties (`sg13g2.lyp`).
+
 ## Using the project
 
-You need ngspice 45 with the XSPICE code models, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45 with the XSPICE code models, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in the interpreter named by `$PYTHON_EXE`, and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up and work:
 
 ```
 make          # build the sequencer and run the whole regulator at the typical corner
-make test     # measurement tests, then `signoff run signoff/torrid_rail.toml` and the open items
+make test     # measurement and rule tests, layouts, own rule check, `signoff run` on each configuration, open items
 ```
 
 CI runs `.ci/run`, which installs the Debian packages that the tests use and then calls `make test`. `signoff sim signoff/torrid_rail.toml BENCH --corner tt` runs one bench at one corner.
