@@ -34,7 +34,7 @@ def box(cell, name, x0, y0, x1, y1):
 
 
 def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+    return layout.create_cell(name, "SG13_dev", params)
 
 
 def stack(cell, x, y, low, high):
@@ -48,61 +48,44 @@ def stack(cell, x, y, low, high):
             box(cell, METALS[level - 1], x - 0.195, y - 0.195, x + 0.195, y + 0.195)
 
 
-class Router:
-    """Horizontal Metal3 tracks in channels, Metal4 drops from pins, Metal4 spines at the left."""
+class Part:
+    """A placed cell whose terminals drop to the channel above or below its row."""
 
-    def __init__(self):
-        self.tracks = {}
-        self.drops = []
+    flip = False
 
-    def channel(self, name, y0, nets):
-        for i, net in enumerate(nets):
-            self.tracks[(name, net)] = [y0 + i * PITCH, None, None]
-        return y0 + len(nets) * PITCH
+    def place(self, x, y):
+        self.x, self.y = x, y
+        if self.flip:
+            y += self.height
+        self.trans = db.DTrans(db.DTrans.M0 if self.flip else db.DTrans.R0, db.DVector(x, y))
+        top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
+        return x + self.width
 
-    def free(self, net, x, y, channel):
-        y1 = self.tracks[(channel, net)][0]
-        return all((onet == net and abs(ox - x) < 0.01) or abs(ox - x) > PITCH - 0.01 or min(y, y1) > oy1 + 0.5
-                   or max(y, y1) < oy0 - 0.5 for ox, oy0, oy1, onet in self.drops)
+    def side(self, terminal):
+        up = self.up(terminal)
+        return not up if self.flip else up
 
-    def drop(self, net, x, y, channel):
-        if not self.free(net, x, y, channel):
-            raise RuntimeError(f"drop of {net} at x={x:.2f} y={y:.2f} is blocked")
-        track = self.tracks[(channel, net)]
-        y1 = track[0]
-        self.drops.append((x, min(y, y1), max(y, y1), net))
-        box(top, "Metal4", x - 0.15, y, x + 0.15, y1)
-        stack(top, x, y1, 3, 4)
-        track[1] = x if track[1] is None else min(track[1], x)
-        track[2] = x if track[2] is None else max(track[2], x)
-
-    def draw(self):
-        for (channel, net), (y, x0, x1) in self.tracks.items():
-            if x0 is None:
-                raise RuntimeError(f"track {net} in {channel} has no drop")
-            box(top, "Metal3", x0 - 0.15, y - 0.15, x1 + 0.15, y + 0.15)
+    def extent(self):
+        low, high = self.reach
+        return (-high + self.height, -low + self.height) if self.flip else (low, high)
 
 
-router = Router()
+class Mos(Part):
+    """PCell transistor with gate strap, source bar below and drain bar above."""
 
-
-class Mos:
-    """One PCell transistor with gate strap, source bar and drain bar, as its own cell."""
-
-    def __init__(self, kind, w, l, ng, nets, flip=False):
+    def __init__(self, kind, w, l, ng, nets):
         self.nets = dict(zip("dgs", nets.split()))
-        self.w_finger = w / ng
-        self.flip = flip
+        self.flip = kind == "pmosHV"
+        wf = self.height = w / ng
         self.cell = layout.create_cell(f"{kind}_{layout.cells()}")
         device = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
         self.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
         strips = sorted((s.bbox().to_dtype(layout.dbu) for s in device.shapes(layer("Metal1")).each()),
                         key=lambda b: b.left)
         self.strips = [b.center().x for b in strips]
+        self.sources, self.drains = self.strips[0::2], self.strips[1::2]
         self.width = self.strips[-1] + 0.15
-        self.sources = self.strips[0::2]
-        self.drains = self.strips[1::2]
-        wf = self.w_finger
+        self.reach = (-0.9, wf + 1.35)
 
         # strap the gate fingers above the channel
         x0, x1 = self.strips[0] - 0.25, self.strips[-1] + 0.25
@@ -128,18 +111,12 @@ class Mos:
                 box(self.cell, "Via1", xd - 0.095, y - 0.095, xd + 0.095, y + 0.095)
         box(self.cell, "Metal2", self.strips[0] - 0.145, wf + 1.0, self.strips[-1] + 0.145, wf + 1.3)
 
-    def place(self, x, y):
-        """Put the active area's lower left corner at (x, y), upside down if flipped."""
-        if self.flip:
-            y += self.w_finger
-        self.trans = db.DTrans(db.DTrans.M0 if self.flip else db.DTrans.R0, db.DVector(x, y))
-        top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
-        self.x = x
-        return x + self.width
+    def up(self, terminal):
+        return terminal != "s"
 
     def pins(self, terminal):
-        """Candidate points and lowest metal of a terminal, in top-cell coordinates."""
-        wf = self.w_finger
+        """Candidate points and lowest metal of a terminal."""
+        wf = self.height
         steps = int((self.strips[-1] - self.strips[0]) / 0.2) + 1
         points = [self.strips[0] + 0.2 * k for k in range(steps)] + self.drains
         if terminal == "g":
@@ -153,81 +130,215 @@ class Mos:
         points.sort(key=lambda x: abs(x - middle))
         return [(self.trans * db.DPoint(x, y), low) for x in points]
 
-    def connect(self, terminal, channel):
-        net = self.nets[terminal]
-        for point, low in self.pins(terminal):
-            if router.free(net, point.x, point.y, channel):
+
+class Resistor(Part):
+    """Straight resistor segments in series, joined at alternate ends; a is the first top end."""
+
+    def __init__(self, kind, w, length, segments, nets):
+        self.nets = dict(zip("ab", nets.split()))
+        self.segments = segments
+        self.pitch = w + 1.4
+        self.w, self.height = w, length
+        self.width = (segments - 1) * self.pitch + w
+        self.reach = (-0.65, length + 0.65)
+        self.cell = layout.create_cell(f"{kind}_{layout.cells()}")
+        unit = pcell(kind, w=f"{w}u", l=f"{length}u")
+        heads = sorted((s.bbox().to_dtype(layout.dbu) for s in unit.shapes(layer("Metal1")).each()),
+                       key=lambda b: b.bottom)
+        self.bottom, self.top = heads[0], heads[-1]
+        for k in range(segments):
+            self.cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(k * self.pitch, 0))))
+        for k in range(segments - 1):
+            head = self.bottom if k % 2 == 0 else self.top
+            box(self.cell, "Metal1", k * self.pitch + head.left, head.bottom,
+                (k + 1) * self.pitch + head.right, head.top)
+
+    def up(self, terminal):
+        return terminal == "a" or self.segments % 2 == 0
+
+    def pins(self, terminal):
+        k = 0 if terminal == "a" else self.segments - 1
+        head = self.top if self.up(terminal) else self.bottom
+        x = k * self.pitch + self.w / 2
+        return [(self.trans * db.DPoint(x, head.center().y), 1)]
+
+
+class Capacitor(Part):
+    """MIM capacitor with both plates brought out below, top plate first in nets."""
+
+    def __init__(self, size, nets):
+        self.nets = dict(zip("tb", nets.split()))
+        self.width = self.height = size
+        self.reach = (-2.9, size + 0.65)
+        self.cell = layout.create_cell(f"cmim_{layout.cells()}")
+        mim = pcell("cmim", w=f"{size}u", l=f"{size}u")
+        self.cell.insert(db.DCellInstArray(mim.cell_index(), db.DTrans()))
+
+        # top plate through a TopMetal1 tab
+        via = pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=1, vn_rows=1)
+        self.cell.insert(db.DCellInstArray(via.cell_index(), db.DTrans(db.DVector(1.32, -2.0))))
+        box(self.cell, "TopMetal1", 0.5, -2.0, 2.14, 0.5)
+
+        # bottom plate through a Metal5 tab
+        box(self.cell, "Metal5", size - 1.4, -2.4, size - 0.6, 0)
+        stack(self.cell, size - 1.0, -2.0, 4, 5)
+
+    def up(self, terminal):
+        return False
+
+    def pins(self, terminal):
+        x = 1.32 if terminal == "t" else self.width - 1.0
+        return [(self.trans * db.DPoint(x, -2.0), 4)]
+
+
+class Tie(Part):
+    """Substrate or well tie strip."""
+
+    def __init__(self, kind, net, x0, x1, up):
+        self.nets = {"t": net}
+        self.kind, self.x0, self.x1, self.going_up = kind, x0, x1, up
+        self.height = 1.0
+
+    def up(self, terminal):
+        return self.going_up
+
+    def place(self, x, y):
+        self.y = y
+        cell = pcell(self.kind, w=f"{round(self.x1 - self.x0, 3)}u", l="1u")
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(self.x0, y))))
+        self.trans = db.DTrans()
+
+    def pins(self, terminal):
+        steps = int((self.x1 - self.x0 - 2.0) / 0.4)
+        return [(db.DPoint(self.x0 + 1.0 + 0.4 * k, self.y + 0.5), 1) for k in range(steps)]
+
+
+class Router:
+    """Horizontal Metal3 tracks in channels, Metal4 drops from pins, Metal4 spines at the left."""
+
+    def __init__(self):
+        self.tracks = {}
+        self.drops = []
+
+    def free(self, net, x, y, channel):
+        y1 = self.tracks[(channel, net)][0]
+        return all((onet == net and abs(ox - x) < 0.01) or abs(ox - x) > PITCH - 0.01
+                   or min(y, y1) > oy1 + 0.5 or max(y, y1) < oy0 - 0.5 for ox, oy0, oy1, onet in self.drops)
+
+    def drop(self, net, x, y, channel):
+        track = self.tracks[(channel, net)]
+        y1 = track[0]
+        self.drops.append((x, min(y, y1), max(y, y1), net))
+        box(top, "Metal4", x - 0.15, y, x + 0.15, y1)
+        stack(top, x, y1, 3, 4)
+        track[1] = x if track[1] is None else min(track[1], x)
+        track[2] = x if track[2] is None else max(track[2], x)
+
+    def connect(self, part, terminal, channel):
+        net = part.nets[terminal]
+        for point, low in part.pins(terminal):
+            if self.free(net, point.x, point.y, channel):
                 stack(top, point.x, point.y, low, 4)
-                router.drop(net, point.x, point.y, channel)
+                self.drop(net, point.x, point.y, channel)
                 return
-        raise RuntimeError(f"no free drop for {net} of the device at x={self.x:.2f}")
+        raise RuntimeError(f"no free drop for {net} near x={part.x:.2f}")
 
-def row(devices, x, y, gap=1.5):
-    for device in devices:
-        x = device.place(x, y) + gap
-    return x - gap
-
-
-def tap(kind, x0, y0, x1, y1):
-    """Substrate or well tie strip over the given active area."""
-    cell = pcell(kind, w=f"{round(x1 - x0, 3)}u", l=f"{round(y1 - y0, 3)}u")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x0, y0))))
+    def draw(self):
+        for (channel, net), (y, x0, x1) in self.tracks.items():
+            box(top, "Metal3", x0 - 0.15, y - 0.15, x1 + 0.15, y + 0.15)
 
 
-# Devices
-n, p = "nmosHV", "pmosHV"
+router = Router()
+
+
+def nmos(w, l, ng, nets):
+    return Mos("nmosHV", w, l, ng, nets)
+
+
+def pmos(w, l, ng, nets):
+    return Mos("pmosHV", w, l, ng, nets)
+
+
+def rppd(nets):
+    return Resistor("rppd", 2.0, 33.85, 2, nets)
+
+
+# Rows from the bottom, each with its substrate or well tie; capacitors beside the resistors
 unit = dict(w=40, l=2, ng=4)
-core = [
-    Mos(n, **unit, nets="VSS VSS VSS"),
-    Mos(n, **unit, nets="o1 vn VSS"), Mos(n, **unit, nets="o2 vn VSS"), Mos(n, **unit, nets="o3 vn VSS"),
-    Mos(n, **unit, nets="br vn rr"), Mos(n, **unit, nets="b2 vn r2"), Mos(n, **unit, nets="b2 vn r2"),
-    Mos(n, **unit, nets="b1 vn VSS"),
-    Mos(n, **unit, nets="b2 vn r2"), Mos(n, **unit, nets="b2 vn r2"), Mos(n, **unit, nets="br vn rr"),
-    Mos(n, **unit, nets="o3 vn VSS"), Mos(n, **unit, nets="o2 vn VSS"), Mos(n, **unit, nets="o1 vn VSS"),
-    Mos(n, **unit, nets="VSS VSS VSS"),
+mirror_unit = dict(w=8, l=8, ng=1)
+rows = [
+    ([rppd("VSS VSS"), rppd("rr rr1"), rppd("rr2 rr1"), rppd("r2 r2m"), rppd("VSS r2m"), rppd("rr2 rr3"),
+      rppd("VSS rr3"), rppd("VSS VSS"),
+      Capacitor(18, "VIN vp"), Capacitor(18, "vn VSS"), Capacitor(10, "kick VSS"), Capacitor(6, "sense VSS")],
+     None),
+    ([nmos(**unit, nets="VSS VSS VSS"),
+      nmos(**unit, nets="o1 vn VSS"), nmos(**unit, nets="o2 vn VSS"), nmos(**unit, nets="o3 vn VSS"),
+      nmos(**unit, nets="o3 vn VSS"), nmos(**unit, nets="o2 vn VSS"), nmos(**unit, nets="o1 vn VSS"),
+      nmos(**unit, nets="VSS VSS VSS")], "below"),
+    ([nmos(**unit, nets="VSS VSS VSS"), nmos(**unit, nets="br vn rr"),
+      nmos(**unit, nets="b2 vn r2"), nmos(**unit, nets="b2 vn r2"), nmos(**unit, nets="b1 vn VSS"),
+      nmos(**unit, nets="b2 vn r2"), nmos(**unit, nets="b2 vn r2"),
+      nmos(**unit, nets="br vn rr"), nmos(**unit, nets="VSS VSS VSS")], "below"),
+    ([nmos(40, 2, 4, "IBCC vnc o1"), nmos(40, 2, 4, "IBSF vnc o2"), nmos(40, 2, 4, "IBWC vnc o3"),
+      nmos(20, 1, 2, "sense vnc br"), nmos(40, 4, 4, "vp vnc b2"), nmos(20, 2, 2, "vn vnc b1"),
+      nmos(1, 6, 1, "vnc vnc VSS"), nmos(1, 1, 1, "vp kick vn"), nmos(1, 1, 1, "vp kick vnc"),
+      nmos(1, 1, 1, "sense kick hyst"), nmos(2, 2, 1, "hyst vn VSS"), nmos(4, 2, 1, "kick vn VSS"),
+      nmos(1, 1, 1, "BGOOD kick VSS")], "below"),
+    ([pmos(**mirror_unit, nets="VIN VIN VIN"), pmos(4, 8, 1, "vnc vp VIN"), pmos(9.2, 8, 1, "sense vp VIN"),
+      pmos(**mirror_unit, nets="vn vp VIN"), pmos(**mirror_unit, nets="vp vp VIN"),
+      pmos(**mirror_unit, nets="vp vp VIN"), pmos(**mirror_unit, nets="vn vp VIN"),
+      pmos(**mirror_unit, nets="BGOOD vp VIN"), pmos(**mirror_unit, nets="VIN VIN VIN"),
+      pmos(1, 1, 1, "kick sense VIN")], "below"),
 ]
-cascodes = [
-    Mos(n, 40, 2, 4, "IBCC vnc o1"), Mos(n, 40, 2, 4, "IBSF vnc o2"), Mos(n, 40, 2, 4, "IBWC vnc o3"),
-    Mos(n, 20, 1, 2, "sense vnc br"), Mos(n, 40, 4, 4, "vp vnc b2"), Mos(n, 20, 2, 2, "vn vnc b1"),
-    Mos(n, 1, 6, 1, "vnc vnc VSS"), Mos(n, 1, 1, 1, "vp kick vn"), Mos(n, 1, 1, 1, "vp kick vnc"),
-    Mos(n, 1, 1, 1, "sense kick hyst"), Mos(n, 2, 2, 1, "hyst vn VSS"), Mos(n, 4, 2, 1, "kick vn VSS"),
-    Mos(n, 1, 1, 1, "BGOOD kick VSS"),
-]
-mirror = [
-    Mos(p, 8, 8, 1, "VIN VIN VIN", flip=True), Mos(p, 4, 8, 1, "vnc vp VIN", flip=True),
-    Mos(p, 9.2, 8, 1, "sense vp VIN", flip=True), Mos(p, 8, 8, 1, "vn vp VIN", flip=True),
-    Mos(p, 8, 8, 1, "vp vp VIN", flip=True), Mos(p, 8, 8, 1, "vp vp VIN", flip=True),
-    Mos(p, 8, 8, 1, "vn vp VIN", flip=True), Mos(p, 8, 8, 1, "BGOOD vp VIN", flip=True),
-    Mos(p, 8, 8, 1, "VIN VIN VIN", flip=True), Mos(p, 1, 1, 1, "kick sense VIN", flip=True),
-]
+ports = ["VIN", "VSS", "IBCC", "IBSF", "IBWC", "BGOOD"]
+
+# Tracks of each channel, from the terminals that face it
+channels = [set() for _ in range(len(rows) + 1)]
+for index, (parts, tie) in enumerate(rows):
+    for part in parts:
+        for terminal, net in part.nets.items():
+            channels[index + 1 if part.side(terminal) else index].add(net)
+    if tie:
+        well = isinstance(parts[0], Mos) and parts[0].flip
+        channels[index if tie == "below" else index + 1].add("VIN" if well else "VSS")
+counts = {}
+for nets in channels:
+    for net in nets:
+        counts[net] = counts.get(net, 0) + 1
+spines = sorted(net for net, count in counts.items() if count > 1)
+spine_x = {net: 2.0 + k * PITCH for k, net in enumerate(spines)}
+left = 4.0 + len(spines) * PITCH
 
 # Floorplan
-spines = ["VSS", "VIN", "vn", "vp", "vnc", "hyst", "sense", "kick"]
-spine_x = {net: 2.0 + i * PITCH for i, net in enumerate(spines)}
-left = 10.0
-res_y = 4.0
-res_top = res_y + 67.98
-ch1 = res_top + 1.5
-ch1_end = router.channel("ch1", ch1, ["VSS", "r2", "rr", "rr2", "vn", "vp", "VIN", "sense", "kick"])
-tie_b = ch1_end + 0.6
-core_y = tie_b + 2.3
-right = row(core, left, core_y)
-width = right + 3.0
-ch2 = core_y + 10 + 2.1
-ch2_end = router.channel("ch2", ch2, ["vn", "VSS", "o1", "o2", "o3", "br", "b2", "b1", "vnc", "hyst"])
-tie_c = ch2_end + 0.6
-cascode_y = tie_c + 2.3
-row(cascodes, left, cascode_y)
-ch3 = cascode_y + 10 + 2.1
-ch3_end = router.channel("ch3", ch3, ["vnc", "vn", "vp", "IBCC", "IBSF", "IBWC", "sense", "kick",
-                                      "hyst", "BGOOD", "VIN"])
-well_b = ch3_end + 0.8
-mirror_y = well_b + 3.0
-mirror_right = row(mirror, left + 2.0, mirror_y)
-well_t = mirror_y + 9.2 + 1.6
-height = well_t + 4.0
+ties = []
+cursor = 2.0
+for index in range(len(rows) + 1):
+    nets = sorted(channels[index])
+    for k, net in enumerate(nets):
+        router.tracks[(index, net)] = [cursor + 0.8 + k * PITCH, None, None]
+    cursor += 0.8 + len(nets) * PITCH if nets else 0.5
+    if index == len(rows):
+        break
+    parts, tie = rows[index]
+    if tie == "below":
+        ties.append((index, cursor, "below"))
+        cursor += 1.5
+    low = min(part.extent()[0] for part in parts)
+    high = max(part.extent()[1] for part in parts)
+    x = left
+    for part in parts:
+        x = part.place(x, cursor - low) + 2.0
+    rows[index] = (parts, tie, cursor, cursor + high - low, x - 2.0)
+    cursor += high - low + 0.5
+    if tie == "above":
+        ties.append((index, cursor, "above"))
+        cursor += 1.5
+width = max(row[4] for row in rows) + 5.0
+height = cursor + 2.0
 
-# Guard ring and substrate ties
+# Guard ring
+tap = lambda kind, x0, y0, x1, y1: top.insert(db.DCellInstArray(
+    pcell(kind, w=f"{round(x1 - x0, 3)}u", l=f"{round(y1 - y0, 3)}u").cell_index(), db.DTrans(db.DVector(x0, y0))))
 tap("ptap1", 0, 0, width, 1)
 tap("ptap1", 0, height - 1, width, height)
 tap("ptap1", 0, 1.5, 1, height - 1.5)
@@ -235,91 +346,57 @@ tap("ptap1", width - 1, 1.5, width, height - 1.5)
 for x in (0.1, width - 0.92):
     box(top, "Metal1", x, 0.5, x + 0.82, 2.0)
     box(top, "Metal1", x, height - 2.0, x + 0.82, height - 0.5)
-for y in (tie_b, tie_c):
-    tap("ptap1", 1.5, y, width - 1.5, y + 1)
-    box(top, "Metal1", 0.5, y + 0.2, 1.8, y + 0.8)
-    box(top, "Metal1", width - 1.8, y + 0.2, width - 0.5, y + 0.8)
 
-# Well ties of the mirror row
-tap("ntap1", left, well_b, mirror_right + 2.0, well_b + 1)
-tap("ntap1", left, well_t, mirror_right + 2.0, well_t + 1)
-box(top, "NWell", left - 0.6, well_b - 0.6, mirror_right + 2.6, well_t + 1.6)
-for x in (left + 0.3, mirror_right + 1.2):
-    box(top, "Metal1", x, well_b + 0.5, x + 0.4, well_t + 0.5)
-for device in mirror:
-    for xs in device.sources:
-        xg = device.trans.disp.x + xs
-        box(top, "Metal1", xg - 0.15, device.trans.disp.y + 0.55, xg + 0.15, well_t + 0.5)
+# Substrate and well ties of the transistor rows
+strips = []
+for index, y, where in ties:
+    parts, tie, bottom, row_top, right = rows[index]
+    channel = index if where == "below" else index + 1
+    if parts[0].flip:
+        strip = Tie("ntap1", "VIN", left - 1.0, right + 1.0, where == "above")
+    else:
+        strip = Tie("ptap1", "VSS", 1.5, width - 1.5, where == "above")
+        box(top, "Metal1", 0.5, y + 0.2, 1.8, y + 0.8)
+        box(top, "Metal1", width - 1.8, y + 0.2, width - 0.5, y + 0.8)
+    strip.place(left, y)
+    strips.append((strip, channel))
 
-# Thick-oxide areas over the transistor rows
-box(top, "ThickGateOx", left - 0.8, core_y - 0.8, right + 0.8, core_y + 10.8)
-box(top, "ThickGateOx", left - 0.8, cascode_y - 0.8, right + 0.8, cascode_y + 10.8)
-box(top, "ThickGateOx", left + 1.2, mirror_y - 1.0, mirror_right + 1.0, mirror_y + 10.2)
+# N-well over the PMOS rows and their ties, thick oxide over every transistor row
+wells = []
+for index, (parts, tie, bottom, row_top, right) in enumerate(rows):
+    if isinstance(parts[0], Mos):
+        box(top, "ThickGateOx", left - 0.8, bottom, right + 0.8, row_top)
+        if parts[0].flip:
+            wells.append((bottom, row_top, right))
+for index, y, where in ties:
+    if rows[index][0][0].flip:
+        wells.append((y, y + 1.0, rows[index][4]))
+box(top, "NWell", left - 1.6, min(w[0] for w in wells) - 0.6, max(w[2] for w in wells) + 1.6,
+    max(w[1] for w in wells) + 0.6)
 
-# Reference and replica resistors between dummies
-order = ["dummy", "rra", "rrb", "r2a", "r2b", "rrc", "rrd", "dummy"]
-ends = {"dummy": ("VSS", None), "rra": ("rr", "rr1"), "rrb": ("rr2", "rr1"), "r2a": ("r2", "r2m"),
-        "r2b": ("VSS", "r2m"), "rrc": ("rr2", "rr3"), "rrd": ("VSS", "rr3")}
-resistor = pcell("rppd", w="2u", l="67.7u")
-res_x = [left + 1.0 + 4.0 * i for i in range(len(order))]
-for x, name in zip(res_x, order):
-    top.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans(db.DVector(x, res_y))))
-    stack(top, x + 1.0, res_top, 1, 4)
-    router.drop(ends[name][0], x + 1.0, res_top, "ch1")
-    if name == "dummy":
-        box(top, "Metal1", x + 0.85, 0.5, x + 1.15, res_y - 0.13)
-for i in (1, 3, 5):
-    box(top, "Metal1", res_x[i] + 0.02, res_y - 0.43, res_x[i + 1] + 1.98, res_y - 0.13)
-
-# Capacitors beside the resistors, top plate first
-caps = [("VIN", "vp", 18), ("vn", "VSS", 18), ("kick", "VSS", 10), ("sense", "VSS", 6)]
-x = res_x[-1] + 6.0
-for top_net, bottom_net, size in caps:
-    y = res_top - size - 3.0
-    cell = pcell("cmim", w=f"{size}u", l=f"{size}u")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-    via = pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=1, vn_rows=1)
-    top.insert(db.DCellInstArray(via.cell_index(), db.DTrans(db.DVector(x + 1.32, y + size + 2.0))))
-    box(top, "TopMetal1", x + 0.5, y + size - 0.5, x + 2.14, y + size + 2.0)
-    router.drop(top_net, x + 1.32, y + size + 2.0, "ch1")
-    box(top, "Metal5", x + size - 1.4, y + size, x + size - 0.6, y + size + 2.4)
-    stack(top, x + size - 1.0, y + size + 2.0, 4, 5)
-    router.drop(bottom_net, x + size - 1.0, y + size + 2.0, "ch1")
-    x += size + 6.0
-
-# Wires
-for device in core:
-    device.connect("s", "ch1")
-for device in cascodes:
-    device.connect("s", "ch2")
-for device in core:
-    device.connect("g", "ch2")
-    device.connect("d", "ch2")
-for device in cascodes + mirror:
-    device.connect("g", "ch3")
-    device.connect("d", "ch3")
-stack(top, mirror_right + 1.4, well_b + 0.5, 1, 4)
-router.drop("VIN", mirror_right + 1.4, well_b + 0.5, "ch3")
-
-# Spines joining the channels, and the substrate ties to VSS
+# Spines first, so no drop lands on them
 for net, x in spine_x.items():
     ys = [track[0] for (channel, name), track in router.tracks.items() if name == net]
-    if net == "VSS":
-        ys += [tie_b + 0.5, tie_c + 0.5]
-        for y in (tie_b + 0.5, tie_c + 0.5):
-            stack(top, x, y, 1, 4)
+    router.drops.append((x, min(ys), max(ys), net))
+    box(top, "Metal4", x - 0.15, min(ys), x + 0.15, max(ys))
     for (channel, name), track in router.tracks.items():
         if name == net:
             stack(top, x, track[0], 3, 4)
-            if track[1] is None:
-                raise RuntimeError(f"track {name} in {channel} has no drop")
-            track[1] = min(track[1], x)
-    box(top, "Metal4", x - 0.15, min(ys), x + 0.15, max(ys))
+            track[1] = x
+            track[2] = x if track[2] is None else max(track[2], x)
+
+# Wires
+for index, (parts, tie, bottom, row_top, right) in enumerate(rows):
+    for part in parts:
+        for terminal in part.nets:
+            router.connect(part, terminal, index + 1 if part.side(terminal) else index)
+for strip, channel in strips:
+    router.connect(strip, "t", channel)
 router.draw()
 
 # Ports
-for channel, net in [("ch3", "IBCC"), ("ch3", "IBSF"), ("ch3", "IBWC"), ("ch3", "BGOOD"), ("ch3", "VIN"),
-                     ("ch1", "VSS")]:
+for net in ports:
+    channel = min(channel for channel, name in router.tracks if name == net)
     y, x0, x1 = router.tracks[(channel, net)]
     box(top, "Metal3.pin", x0 - 0.15, y - 0.15, x0 + 0.15, y + 0.15)
     top.shapes(layer("Metal3.pin")).insert(db.DText(net, db.DTrans(db.DVector(x0, y))))

@@ -86,15 +86,18 @@ Each transistor is a PCell whose gate fingers are strapped above the channel, wh
 
 | Block | Group | Arrangement |
 |---|---|---|
-| `bias` | K = 4 core device and its unit | One row with the four K units around the unit (B B A B B), the output and replica units mirrored about them, a dummy at each end |
-| `bias` | Reference and replica resistors | 2/67.7 um rppd units in one row, reference units in the middle, replica units on both sides, a dummy at each end |
+| `bias` | K = 4 core device and its unit | One row, the four K units around the unit (B B A B B), a replica unit and a dummy at each end |
+| `bias` | Output mirrors | One row of six core-sized units, mirrored about the middle (1 2 3 3 2 1), a dummy at each end |
+| `bias` | Reference and replica resistors | One row of 2 um wide rppd units, each as two 33.85 um segments in series, reference units in the middle, replica units on both sides, a dummy at each end |
 | `bias` | PMOS mirror | One row, the two 16/8 um devices as 8/8 um units in the order A B B A, a dummy at each end |
 
 A drawn block loses the estimated wire loads of its schematic and gets a configuration of its own. `signoff run signoff/bias.toml` runs the kit's DRC deck, LVS, capacitance extraction and the `biasstart` bench on the extracted netlist at all three corners. In `signoff/torrid_rail.toml` the block's `[[cell]]` entry makes every regulator bench simulate its extracted netlist.
 
 | Figure | Specification | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Reference start-up to 90%, extracted `bias` | ≤ 10 us | 4.84 us | 6.45 us | 3.84 us |
+| Reference start-up to 90%, extracted `bias` | ≤ 10 us | 5.02 us | 7.06 us | 3.84 us |
+
+The two segments of each resistor unit add contact heads, which lower the extracted reference current by about 0.5% (5.17 uA against 5.19 uA on the schematic at typical). With the extracted bias in the whole regulator, `signoff sim signoff/torrid_rail.toml startup --corner tt` settles in 13.2 us with a peak of 1.201 V.
 
 `make rules` runs `layout/rules.py` on every drawn block. It measures two of the kit's rules again in the project's own code: LU.b (every part of an N+ area outside an n-well within 20 um of a substrate tie) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It prints the number of violations of each rule for each GDS and fails on any violation or on a file that is missing or cannot be read. Its layer numbers come from the kit's layer properties (`sg13g2.lyp`).
 
