@@ -174,12 +174,12 @@ class Capacitor(Part):
         mim = pcell("cmim", w=f"{size}u", l=f"{size}u")
         self.cell.insert(db.DCellInstArray(mim.cell_index(), db.DTrans()))
 
-        # top plate through a TopMetal1 tab
+        # bring the top plate out on TopMetal1
         via = pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=1, vn_rows=1)
         self.cell.insert(db.DCellInstArray(via.cell_index(), db.DTrans(db.DVector(1.32, -2.0))))
         box(self.cell, "TopMetal1", 0.5, -2.0, 2.14, 0.5)
 
-        # bottom plate through a Metal5 tab
+        # bring the bottom plate out on Metal5
         box(self.cell, "Metal5", size - 1.4, -2.4, size - 0.6, 0)
         stack(self.cell, size - 1.0, -2.0, 4, 5)
 
@@ -263,7 +263,7 @@ def rppd(length, segments, nets):
     return Resistor("rppd", 1.0, length, segments, nets)
 
 
-# Rows from the bottom, each with its substrate or well tie
+# stack the rows from the bottom, each with its tie
 sink_unit = dict(w=30, l=5, ng=2)
 source_unit = dict(w=20, l=4, ng=2)
 pair_unit = dict(w=30, l=1, ng=2)
@@ -298,7 +298,7 @@ rows = [
 ]
 ports = ["Y", "X", "XS", "Z", "VIN", "VSS", "IBCC", "BGOOD"]
 
-# Tracks of each channel, from the terminals that face it
+# collect the tracks of each channel from the terminals facing it
 channels = [set() for _ in range(len(rows) + 1)]
 for index, (parts, tie) in enumerate(rows):
     for part in parts:
@@ -315,7 +315,7 @@ spines = sorted(net for net, count in counts.items() if count > 1)
 spine_x = {net: 2.0 + k * PITCH for k, net in enumerate(spines)}
 left = 4.0 + len(spines) * PITCH
 
-# Floorplan
+# place the rows between their channels
 ties = []
 cursor = 2.0
 for index in range(len(rows) + 1):
@@ -342,7 +342,7 @@ for index in range(len(rows) + 1):
 width = max(row[4] for row in rows) + 5.0
 height = cursor + 2.0
 
-# Guard ring
+# draw the guard ring
 tap = lambda kind, x0, y0, x1, y1: top.insert(db.DCellInstArray(
     pcell(kind, w=f"{round(x1 - x0, 3)}u", l=f"{round(y1 - y0, 3)}u").cell_index(), db.DTrans(db.DVector(x0, y0))))
 tap("ptap1", 0, 0, width, 1)
@@ -353,7 +353,7 @@ for x in (0.1, width - 0.92):
     box(top, "Metal1", x, 0.5, x + 0.82, 2.0)
     box(top, "Metal1", x, height - 2.0, x + 0.82, height - 0.5)
 
-# Substrate and well ties of the transistor rows
+# tie the transistor rows
 strips = []
 for index, y, where in ties:
     parts, tie, bottom, row_top, right = rows[index]
@@ -367,7 +367,7 @@ for index, y, where in ties:
     strip.place(left, y)
     strips.append((strip, channel))
 
-# N-well over the PMOS rows and their ties, thick oxide over every transistor row
+# cover the PMOS rows with n-well and every transistor row with thick oxide
 wells = []
 for index, (parts, tie, bottom, row_top, right) in enumerate(rows):
     if isinstance(parts[0], Mos):
@@ -380,7 +380,7 @@ for index, y, where in ties:
 box(top, "NWell", left - 1.6, min(w[0] for w in wells) - 0.6, max(w[2] for w in wells) + 1.6,
     max(w[1] for w in wells) + 0.6)
 
-# Spines first, so no drop lands on them
+# draw the spines first, so no drop lands on them
 for net, x in spine_x.items():
     ys = [track[0] for (channel, name), track in router.tracks.items() if name == net]
     router.drops.append((x, min(ys), max(ys), net))
@@ -391,7 +391,7 @@ for net, x in spine_x.items():
             track[1] = x
             track[2] = x if track[2] is None else max(track[2], x)
 
-# Wires
+# wire every terminal
 for index, (parts, tie, bottom, row_top, right) in enumerate(rows):
     for part in parts:
         for terminal in part.nets:
@@ -400,7 +400,7 @@ for strip, channel in strips:
     router.connect(strip, "t", channel)
 router.draw()
 
-# Ports
+# label the ports
 for net in ports:
     channel = min(channel for channel, name in router.tracks if name == net)
     y, x0, x1 = router.tracks[(channel, net)]
