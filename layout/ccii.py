@@ -18,6 +18,7 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 PITCH = 0.8
+REACH = 0.8
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -87,19 +88,19 @@ class Mos(Part):
         self.width = self.strips[-1] + 0.15
         self.reach = (-0.9, wf + 1.35)
 
-        # strap the gate fingers above the channel
+        # strap the gate fingers above the channel, with a bar reaching left for the drop
         x0, x1 = self.strips[0] - 0.25, self.strips[-1] + 0.25
         box(self.cell, "GatPoly", x0, wf + 0.18, x1, wf + 0.62)
         x = x0 + 0.17
         while x + 0.25 < x1:
             box(self.cell, "Cont", x, wf + 0.32, x + 0.16, wf + 0.48)
             x += 0.4
-        box(self.cell, "Metal1", x0, wf + 0.25, x1, wf + 0.55)
+        box(self.cell, "Metal1", x0 - REACH, wf + 0.25, x1, wf + 0.55)
 
         # join the sources below the channel
         for xs in self.sources:
             box(self.cell, "Metal1", xs - 0.08, -0.6, xs + 0.08, 0)
-        box(self.cell, "Metal1", self.strips[0] - 0.08, -0.85, self.strips[-1] + 0.08, -0.55)
+        box(self.cell, "Metal1", self.strips[0] - 0.08 - REACH, -0.85, self.strips[-1] + 0.08, -0.55)
 
         # lift the drains to a Metal2 bar above the gate
         for xd in self.drains:
@@ -109,7 +110,7 @@ class Mos(Part):
             for k in range(count):
                 y = wf / 2 if count == 1 else 0.3 + k * (wf - 0.6) / (count - 1)
                 box(self.cell, "Via1", xd - 0.095, y - 0.095, xd + 0.095, y + 0.095)
-        box(self.cell, "Metal2", self.strips[0] - 0.145, wf + 1.0, self.strips[-1] + 0.145, wf + 1.3)
+        box(self.cell, "Metal2", self.strips[0] - 0.145, wf + 1.0, self.strips[-1] + 0.145 + REACH, wf + 1.3)
 
     def up(self, terminal):
         return terminal != "s"
@@ -119,6 +120,10 @@ class Mos(Part):
         wf = self.height
         steps = int((self.strips[-1] - self.strips[0]) / 0.2) + 1
         points = [self.strips[0] + 0.2 * k for k in range(steps)] + self.drains
+        if terminal == "d":
+            points += [self.strips[-1] + REACH - 0.2 * k for k in range(4)]
+        else:
+            points += [self.strips[0] - REACH + 0.2 * k for k in range(4)]
         if terminal == "g":
             points = [x for x in points if all(abs(x - xd) > 0.55 for xd in self.drains)]
             y, low, middle = wf + 0.4, 1, self.sources[len(self.sources) // 2]
@@ -160,7 +165,8 @@ class Resistor(Part):
         k = 0 if terminal == "a" else self.segments - 1
         head = self.top if self.up(terminal) else self.bottom
         x = k * self.pitch + self.w / 2
-        return [(self.trans * db.DPoint(x, head.center().y), 1)]
+        offsets = [0, -0.3, 0.3, -0.15, 0.15] if self.w >= 1 else [0]
+        return [(self.trans * db.DPoint(x + dx, head.center().y), 1) for dx in offsets]
 
 
 class Capacitor(Part):
@@ -241,7 +247,8 @@ class Router:
                 stack(top, point.x, point.y, low, 4)
                 self.drop(net, point.x, point.y, channel)
                 return
-        raise RuntimeError(f"no free drop for {net} near x={part.x:.2f}")
+        points = [round(point.x, 2) for point, low in part.pins(terminal)]
+        raise RuntimeError(f"no free drop for {net} at {points}, channel {channel}")
 
     def draw(self):
         for (channel, net), (y, x0, x1) in self.tracks.items():
@@ -263,50 +270,57 @@ def rppd(length, segments, nets):
     return Resistor("rppd", 1.0, length, segments, nets)
 
 
-# stack the rows from the bottom, each with its tie
-sink_unit = dict(w=30, l=5, ng=2)
-source_unit = dict(w=20, l=4, ng=2)
-pair_unit = dict(w=30, l=1, ng=2)
+# stack the rows from the bottom, each with its ties and n-well net
+nunit = dict(w=30, l=5, ng=2)
+punit = dict(w=20, l=4, ng=2)
+pair = dict(w=30, l=1, ng=2)
 rows = [
     ([rppd(52, 2, "VSS VSS"), rppd(52, 9, "SN1 VSS"),
-      rppd(52, 3, "SND VSS"), rppd(52, 3, "SSX VSS"), rppd(52, 3, "SSX VSS"), rppd(52, 3, "SND VSS"),
-      rppd(52, 3, "SND VSS"), rppd(52, 3, "SSX VSS"), rppd(52, 3, "SSX VSS"), rppd(52, 3, "SND VSS"),
-      rppd(52, 9, "SN2 VSS"), rppd(52, 2, "VSS VSS")], None),
-    ([nmos(**sink_unit, nets="VSS VSS VSS"), nmos(**sink_unit, nets="ND NG SND"),
-      nmos(**sink_unit, nets="X NG SSX"), nmos(**sink_unit, nets="X NG SSX"),
-      nmos(**sink_unit, nets="ND NG SND"), nmos(**sink_unit, nets="VSS VSS VSS")], "below"),
-    ([nmos(4, 1, 1, "NG NG ND"), nmos(2, 2, 1, "A1 A1 SN1"), nmos(80, 0.5, 8, "Z DRIVE X"),
-      nmos(80, 0.5, 8, "NG DRIVE ND"), nmos(2, 2, 1, "DRIVE A1 SN2")], "below"),
-    ([pmos(**pair_unit, nets="VIN VIN VIN"), pmos(**pair_unit, nets="A1 Y TAIL"),
-      pmos(**pair_unit, nets="DRIVE XS TAIL"), pmos(**pair_unit, nets="VIN VIN VIN")], "below"),
-    ([pmos(**pair_unit, nets="VIN VIN VIN"), pmos(**pair_unit, nets="DRIVE XS TAIL"),
-      pmos(**pair_unit, nets="A1 Y TAIL"), pmos(**pair_unit, nets="VIN VIN VIN")], "above"),
-    ([pmos(**source_unit, nets="VIN VIN VIN"),
-      pmos(**source_unit, nets="Z IBCC SPZ"), pmos(**source_unit, nets="NG IBCC SPN"),
-      pmos(**source_unit, nets="Z IBCC SPZ"), pmos(**source_unit, nets="NG IBCC SPN"),
-      pmos(**source_unit, nets="IBCC IBCC SBD"), pmos(**source_unit, nets="TAIL IBCC STAIL"),
-      pmos(**source_unit, nets="NG IBCC SPN"), pmos(**source_unit, nets="Z IBCC SPZ"),
-      pmos(**source_unit, nets="NG IBCC SPN"), pmos(**source_unit, nets="Z IBCC SPZ"),
-      pmos(**source_unit, nets="VIN VIN VIN"), pmos(2, 0.5, 1, "Z CLG VIN")], "above"),
-    ([rppd(65, 2, "VIN VIN"),
-      rppd(65, 3, "VIN SPZ"), rppd(65, 3, "VIN SPN"), rppd(65, 3, "VIN SPZ"), rppd(65, 3, "VIN SPN"),
-      rppd(65, 3, "VIN SBD"), rppd(65, 3, "VIN STAIL"),
-      rppd(65, 3, "VIN SPN"), rppd(65, 3, "VIN SPZ"), rppd(65, 3, "VIN SPN"), rppd(65, 3, "VIN SPZ"),
-      rppd(65, 2, "VIN VIN"), Resistor("rhigh", 0.5, 62, 10, "BGOOD CLG")], None),
-    ([Capacitor(40, "Z VIN"), Capacitor(14.1, "IBCC VIN"), Capacitor(15.5, "DRIVE VSS"),
-      Capacitor(16.3, "Z CLG")], None),
+      rppd(52, 3, "SZS VSS"), rppd(52, 3, "SSX VSS"), rppd(52, 3, "SZS VSS"), rppd(52, 3, "SZS VSS"),
+      rppd(52, 3, "SND VSS"), rppd(52, 3, "SSX VSS"), rppd(52, 3, "SZS VSS"), rppd(52, 3, "SSX VSS"),
+      rppd(52, 3, "SZS VSS"), rppd(52, 15, "SSUB VSS"), rppd(52, 9, "SN2 VSS"),
+      Resistor("rppd", 0.5, 55, 14, "SCP VSS"), Resistor("rppd", 0.5, 55, 7, "CN1 CN2"),
+      Resistor("rppd", 0.5, 55, 7, "VSS CN2"), rppd(52, 2, "VSS VSS")], None, None),
+    ([nmos(**nunit, nets="VSS VSS VSS"),
+      nmos(**nunit, nets="NZ NG SZS"), nmos(**nunit, nets="X NG SSX"), nmos(**nunit, nets="NZ NG SZS"),
+      nmos(**nunit, nets="NZ NG SZS"), nmos(**nunit, nets="NDC NG SND"), nmos(**nunit, nets="X NG SSX"),
+      nmos(**nunit, nets="NZ NG SZS"), nmos(**nunit, nets="X NG SSX"), nmos(**nunit, nets="NZ NG SZS"),
+      nmos(6, 5, 1, "F NG SSUB"), nmos(**nunit, nets="VSS VSS VSS")], "below", None),
+    ([nmos(2, 2, 1, "A1 A1 SN1"), nmos(2, 2, 1, "DRIVE A1 SN2"), nmos(20, 4, 2, "NG VCN NDC"),
+      nmos(100, 4, 10, "Z VCN NZ"), nmos(4, 4, 1, "VCP VCN SCP"), nmos(4, 4, 1, "VCN VCN CN1"),
+      nmos(70, 0.5, 7, "F DRIVE X"), nmos(10, 0.5, 1, "R R X"), nmos(10, 0.5, 1, "RD R RC")], "below", None),
+    ([nmos(2, 1, 1, "G G VSS"), nmos(100, 1, 50, "X G VSS"), nmos(102, 1, 51, "RC G VSS")], "below", None),
+    ([pmos(**pair, nets="VIN VIN VIN"), pmos(**pair, nets="A1 Y TAIL"), pmos(**pair, nets="DRIVE XS TAIL"),
+      pmos(**pair, nets="VIN VIN VIN"), pmos(20, 1, 2, "RD RD VIN"), pmos(20, 1, 2, "F RD VIN"),
+      pmos(40, 1, 4, "Z VCP F")], "below", "VIN"),
+    ([pmos(**pair, nets="VIN VIN VIN"), pmos(**pair, nets="DRIVE XS TAIL"), pmos(**pair, nets="A1 Y TAIL"),
+      pmos(**pair, nets="VIN VIN VIN"), pmos(6, 2, 1, "CP1 CP1 VIN"), pmos(6, 2, 1, "VCP VCP CP1"),
+      pmos(8, 1, 1, "NG VCP PNC"), pmos(2, 0.5, 1, "Z CLG VIN")], "above", "VIN"),
+    ([pmos(**punit, nets="VIN VIN VIN"), pmos(4, 4, 1, "M IBCC SPM"),
+      pmos(**punit, nets="F IBCC SPF"), pmos(**punit, nets="F IBCC SPF"), pmos(**punit, nets="F IBCC SPF"),
+      pmos(**punit, nets="F IBCC SPF"), pmos(**punit, nets="IBCC IBCC SBD"), pmos(**punit, nets="PNC IBCC SPN"),
+      pmos(**punit, nets="TAIL IBCC STAIL"), pmos(**punit, nets="F IBCC SPF"), pmos(**punit, nets="F IBCC SPF"),
+      pmos(**punit, nets="F IBCC SPF"), pmos(**punit, nets="F IBCC SPF"), pmos(4, 4, 1, "VCN IBCC SCN"),
+      pmos(**punit, nets="VIN VIN VIN")], "above", "VIN"),
+    ([rppd(65, 2, "VIN VIN"), rppd(65, 15, "VIN SPM"),
+      rppd(65, 3, "VIN SPF"), rppd(65, 3, "VIN SPF"), rppd(65, 3, "VIN SPF"), rppd(65, 3, "VIN SPF"),
+      rppd(65, 3, "VIN SBD"), rppd(65, 3, "VIN SPN"), rppd(65, 3, "VIN STAIL"),
+      rppd(65, 3, "VIN SPF"), rppd(65, 3, "VIN SPF"), rppd(65, 3, "VIN SPF"), rppd(65, 3, "VIN SPF"),
+      rppd(65, 15, "VIN SCN"), rppd(65, 2, "VIN VIN"), Resistor("rhigh", 0.5, 62, 10, "BGOOD CLG")], None, None),
+    ([pmos(18, 1, 18, "R R M"), pmos(1, 1, 1, "G DRIVE M")], "above", "M"),
+    ([Capacitor(40, "Z VIN"), Capacitor(40, "IBCC VIN"), Capacitor(19, "DRIVE VSS"), Capacitor(18, "VCP VIN"),
+      Capacitor(18, "VCN VSS"), Capacitor(23, "Z CLG")], None, None),
 ]
 ports = ["Y", "X", "XS", "Z", "VIN", "VSS", "IBCC", "BGOOD"]
 
 # collect the tracks of each channel from the terminals facing it
 channels = [set() for _ in range(len(rows) + 1)]
-for index, (parts, tie) in enumerate(rows):
+for index, (parts, tie, well) in enumerate(rows):
     for part in parts:
         for terminal, net in part.nets.items():
             channels[index + 1 if part.side(terminal) else index].add(net)
-    if tie:
-        well = isinstance(parts[0], Mos) and parts[0].flip
-        channels[index if tie == "below" else index + 1].add("VIN" if well else "VSS")
+    for where in (tie or "").split():
+        channels[index if where == "below" else index + 1].add(well or "VSS")
 counts = {}
 for nets in channels:
     for net in nets:
@@ -317,6 +331,7 @@ left = 4.0 + len(spines) * PITCH
 
 # place the rows between their channels
 ties = []
+placed = []
 cursor = 2.0
 for index in range(len(rows) + 1):
     nets = sorted(channels[index])
@@ -325,8 +340,8 @@ for index in range(len(rows) + 1):
     cursor += 0.8 + len(nets) * PITCH if nets else 0.5
     if index == len(rows):
         break
-    parts, tie = rows[index]
-    if tie == "below":
+    parts, tie, well = rows[index]
+    if "below" in (tie or ""):
         ties.append((index, cursor, "below"))
         cursor += 1.5
     low = min(part.extent()[0] for part in parts)
@@ -334,12 +349,12 @@ for index in range(len(rows) + 1):
     x = left
     for part in parts:
         x = part.place(x, cursor - low) + 2.0
-    rows[index] = (parts, tie, cursor, cursor + high - low, x - 2.0)
+    placed.append((cursor, cursor + high - low, x - 2.0))
     cursor += high - low + 0.5
-    if tie == "above":
+    if "above" in (tie or ""):
         ties.append((index, cursor, "above"))
         cursor += 1.5
-width = max(row[4] for row in rows) + 5.0
+width = max(right for bottom, row_top, right in placed) + 5.0
 height = cursor + 2.0
 
 # draw the guard ring
@@ -355,11 +370,14 @@ for x in (0.1, width - 0.92):
 
 # tie the transistor rows
 strips = []
+wells = {}
 for index, y, where in ties:
-    parts, tie, bottom, row_top, right = rows[index]
+    well = rows[index][2]
+    right = placed[index][2]
     channel = index if where == "below" else index + 1
-    if parts[0].flip:
-        strip = Tie("ntap1", "VIN", left - 1.0, right + 1.0, where == "above")
+    if well:
+        strip = Tie("ntap1", well, left - 1.0, right + 1.0, where == "above")
+        wells.setdefault(index, []).append((y, y + 1.0))
     else:
         strip = Tie("ptap1", "VSS", 1.5, width - 1.5, where == "above")
         box(top, "Metal1", 0.5, y + 0.2, 1.8, y + 0.8)
@@ -367,18 +385,22 @@ for index, y, where in ties:
     strip.place(left, y)
     strips.append((strip, channel))
 
-# cover the PMOS rows with n-well and every transistor row with thick oxide
-wells = []
-for index, (parts, tie, bottom, row_top, right) in enumerate(rows):
+# cover every transistor row with thick oxide, and each run of rows on one well net with n-well
+runs = []
+for index, ((parts, tie, well), (bottom, row_top, right)) in enumerate(zip(rows, placed)):
     if isinstance(parts[0], Mos):
         box(top, "ThickGateOx", left - 0.8, bottom, right + 0.8, row_top)
-        if parts[0].flip:
-            wells.append((bottom, row_top, right))
-for index, y, where in ties:
-    if rows[index][0][0].flip:
-        wells.append((y, y + 1.0, rows[index][4]))
-box(top, "NWell", left - 1.6, min(w[0] for w in wells) - 0.6, max(w[2] for w in wells) + 1.6,
-    max(w[1] for w in wells) + 0.6)
+    if well:
+        spans = wells.get(index, []) + [(bottom, row_top)]
+        extent = [min(a for a, b in spans), max(b for a, b in spans), right]
+        if runs and runs[-1][0] == well and runs[-1][1] == index - 1:
+            last = runs[-1][2]
+            extent = [min(last[0], extent[0]), max(last[1], extent[1]), max(last[2], extent[2])]
+            runs[-1] = (well, index, extent)
+        else:
+            runs.append((well, index, extent))
+for well, index, (bottom, row_top, right) in runs:
+    box(top, "NWell", left - 1.6, bottom - 0.6, right + 1.6, row_top + 0.6)
 
 # draw the spines first, so no drop lands on them
 for net, x in spine_x.items():
@@ -391,13 +413,16 @@ for net, x in spine_x.items():
             track[1] = x
             track[2] = x if track[2] is None else max(track[2], x)
 
-# wire every terminal
-for index, (parts, tie, bottom, row_top, right) in enumerate(rows):
+# wire every terminal, those with the fewest places to drop first
+requests = []
+for index, (parts, tie, well) in enumerate(rows):
     for part in parts:
         for terminal in part.nets:
-            router.connect(part, terminal, index + 1 if part.side(terminal) else index)
-for strip, channel in strips:
-    router.connect(strip, "t", channel)
+            requests.append((part, terminal, index + 1 if part.side(terminal) else index))
+requests += [(strip, "t", channel) for strip, channel in strips]
+requests.sort(key=lambda request: len(request[0].pins(request[1])))
+for part, terminal, channel in requests:
+    router.connect(part, terminal, channel)
 router.draw()
 
 # label the ports
