@@ -171,3 +171,56 @@ Pull-up fault missed at -40 C with 0.1 mA of external load
    (9.5 kOhm units), which reads correctly at every corner and mismatch
    sample and lifts the faulty VOUT to 1.271 V, so the self-test reports FAIL
    at slow and cold with 0.1 mA as well. The margin at T126 is only 5.5 mV.
+
+Fold node lag in the class-AB conveyor
+   The first folded conveyor had a 15 uA common-gate device, an 80/2 um fold
+   cascode in its own well on the fold node, and undecoupled cascode gates.
+   The fold node then sat inside the X-to-Z path, and the ``loop`` bench gave
+   40.7 degrees at 10 mA and 30.4 degrees at 1 mA at typical. The cascode is
+   now 40/1 um with its well on VIN, both cascode gate lines have 0.5 pF, and
+   the follower output has 0.54 pF instead of 0.36 pF. The margins are 67 and
+   41 degrees at typical.
+
+Z sink cascode in triode at fast and hot
+   Two stacked NMOS diodes set the Z sink cascode gate. They put the lower
+   sink device at 0.65 V at fast and hot, where the degeneration drop is
+   largest, and the Z resistance at 0.7 V was 13.6 MOhm. The cascode line
+   now stands on rppd that tracks the degeneration drop, and the NMOS unit is
+   30/5 um, so its saturation voltage stays near 0.1 V. The Z resistance is
+   35 MOhm at 0.7 V and 25 MOhm at 2.6 V at fast and hot (``xdrive``).
+
+Zero-current state of the cascoded bank reference
+   The PMOS cascode of the reference unit took its gate from a line whose
+   sink was mirrored from the NMOS reference itself. The operating point at
+   typical settled with the bank off and VOUT at 0.1 V. The VCP sink now
+   copies the VCN line, which comes from a PMOS source.
+
+Driven sink ratio lost to narrow fingers
+   A 1 um wide reference for the driven sink against 10 um fingers gave a
+   ratio near 20 instead of 40, and X sank only 2.3 times its quiescent
+   current at slow and cold. All driven sink devices now use 2 um fingers,
+   and X sinks 4.3 times the fixed sink current at every corner.
+
+Loop bench phase wrap at 300 kHz
+   With 0.3 pF on the bias gate line and C_Z of 2.05 pF, the open main loop
+   had a resonance near 300 kHz at slow and cold and 0.1 mA. The ``loop``
+   bench's phase jumped by more than 180 degrees between two points there
+   and printed a margin of 421 degrees. 2.4 pF on the bias line and C_Z back
+   at 2.4 pF remove the resonance. The margin at 20 uA, fast and hot, is
+   37 degrees.
+
+Start-up overshoot with the folded Z
+   The fold node cannot lift Z as close to VIN as a source straight into Z
+   could, so Z starts its release lower and the pass device turns on
+   earlier. With the 0.4 pF release capacitor VOUT reached 1.43 V at fast
+   and hot (``startup``). With 0.8 pF the release is near 0.6 V/us.
+
+Output noise of the folded Z
+   The folded Z adds the fold source and the Z sink to the noise at Z, and
+   the single-unit bank reference reaches Z eight times over. The ``noise``
+   bench gives 134 uVrms at slow and cold and 166 uVrms at fast and hot,
+   against the 60 uVrms stretch row that the first conveyor met. About a
+   third of the noise power comes from the reference units and their
+   degeneration. A four-unit reference would halve that share for 15 uA more,
+   which the ground current budget does not hold, so the stretch row stays
+   unmet.

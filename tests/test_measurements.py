@@ -139,3 +139,40 @@ def test_function_error_at_both_loads(tmp_path):
 def test_output_before_code_zero_with_test_high(tmp_path):
     values, _ = figures(tmp_path, "selftest", "selftest_flags")
     assert values["vout_err_testhigh_mv"] == pytest.approx(15.0, abs=0.2)
+
+
+@pytest.mark.parametrize("standin, low, high", [("xdrive_known", 30.0, 50.0), ("xdrive_swapped", 50.0, 30.0)])
+def test_conveyor_drive_and_z_resistance(tmp_path, standin, low, high):
+    values, _ = figures(tmp_path, "xdrive", standin, vdd=3.3)
+    assert values["iq_ua"] == pytest.approx(10.0, abs=0.05)
+    assert values["xsink_ua"] == pytest.approx(45.0, abs=0.3)
+    assert values["xsource_ua"] == pytest.approx(25.0, abs=0.3)
+    assert values["xsink_ratio"] == pytest.approx(4.5, abs=0.05)
+    assert values["rz_low"] == pytest.approx(low, rel=0.01)
+    assert values["rz_high"] == pytest.approx(high, rel=0.01)
+    assert values["rz_mohm"] == pytest.approx(30.0, rel=0.01)
+
+
+def test_conveyor_drive_without_limit_fails(tmp_path):
+    values, log = figures(tmp_path, "xdrive", "xdrive_unlimited", vdd=3.3)
+    assert "xsink_ratio" not in values
+    assert "meas dc sinkedge when deviation=0.05 rise=1 failed" in log
+
+
+def test_conveyor_drive_without_fixed_sink_node_fails(tmp_path):
+    values, log = figures(tmp_path, "xdrive", "xdrive_nosink", vdd=3.3)
+    assert "iq_ua" not in values
+    assert "xsink_ratio" not in values
+
+
+@pytest.mark.parametrize("standin, peak, settle", [("release_known", 1.30, 15.0), ("release_dip", 1.26, 20.0)])
+def test_release_peak_and_settling(tmp_path, standin, peak, settle):
+    values, _ = figures(tmp_path, "release", standin)
+    assert values["vout_peak_v"] == pytest.approx(peak, abs=1e-3)
+    assert values["settle_err_mv"] == pytest.approx(settle, abs=0.5)
+
+
+def test_release_without_output_fails(tmp_path):
+    values, _ = figures(tmp_path, "release", "output_dead")
+    assert values["vout_peak_v"] == "failed"
+    assert values["settle_err_mv"] == "failed"
