@@ -224,3 +224,30 @@ Output noise of the folded Z
    degeneration. A four-unit reference would halve that share for 15 uA more,
    which the ground current budget does not hold, so the stretch row stays
    unmet.
+
+Release boost on the driven sink's excess
+   The load release from 10 to 0.1 mA overshoots to 1.441 V at typical,
+   1.450 V at slow and cold and 1.460 V at fast and hot (``release``). Three
+   boosts that add a multiple of the driven sink's excess into Z were tried,
+   each a copy of the driven sink against a threshold from the bias, with
+   the excess mirrored from VIN into Z. The figures are from plain ngspice
+   runs of the ``release`` and ``startup`` decks.
+
+   1. Half of the driven sink against 1 uA, times 20. The boost ran at idle.
+      The release deck found no regulated final level at typical and at fast
+      and hot, and the start-up with the late reference settled at 0.70 V.
+   2. The whole driven sink against 3 uA, times 10. It never fired, and the
+      peak stayed at 1.441 V at typical.
+   3. Four fifths of the driven sink against 2 uA, times 20. The peak fell to
+      1.281 V at typical and 1.268 V at slow and cold, but the copy ran at
+      2.6 V VDS and read 40% high, so the boost also ran at idle. The
+      operating point settled at 0.97 V at typical and 0.81 V at fast and
+      hot, and the release at fast and hot ended at 1.04 V.
+
+   The cause is the class-AB law. The translinear control keeps the product
+   of the driven sink and common-gate currents fixed, and the common-gate
+   device carries 16 to 20 uA. The 1 to 4 uA that X sinks during a release
+   raise the driven sink by only 6 to 30%, less than the spread of its idle
+   current between corners (1.4 to 2.9 uA). A threshold that the release
+   reaches is therefore also reached at idle. The boost is not in the
+   conveyor, and the peak row stays open.
