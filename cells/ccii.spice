@@ -28,8 +28,8 @@ xmn2 DRIVE A1 SN2 VSS sg13_hv_nmos w=2u l=2u ; as xmn1
 xrn2 SN2 VSS VSS rppd w=1u l=468u ; as xrn1
 
 * set the follower loop bandwidth
-* 0.54 pF puts the follower loop near 9 MHz. A faster follower loop costs the main loop
-* 15 degrees at 10 mA, because the fold node then adds its lag inside the X loop.
+* 0.54 pF puts the follower loop near 9 MHz. With 0.36 pF the main loop kept 15 degrees
+* less at 10 mA.
 xcd DRIVE VSS cap_cmim w=19u l=19u ; 0.54 pF
 
 * NMOS bank reference
@@ -141,7 +141,7 @@ xcz Z VIN cap_cmim w=40u l=40u ; 2.4 pF, 37 degrees at 20 uA, fast and hot
 * xcm makes the clamp a Miller integrator once BGOOD rises. Z then falls at about
 * VSG/(xrg * xcm) of the clamp, near 0.6 V/us. The same path limits any later Z fall deeper
 * than about 1 V to that rate. Below 100 kHz xcm adds 0.8 pF to the Z capacitance.
-* With 0.4 pF the folded Z fell at 1.2 V/us and VOUT reached 1.35 V at fast and hot.
+* With 0.4 pF the folded Z fell at 1.2 V/us and VOUT reached 1.43 V at fast and hot.
 xmcl Z CLG VIN VIN sg13_hv_pmos w=2u l=0.5u ; holds Z within 0.1 V of VIN against 40 uA
 xrg BGOOD CLG VSS rhigh w=0.5u l=620u ; 2 MOhm
 xcm Z CLG cap_cmim w=23u l=23u ; 0.8 pF, sets the release rate with xrg

@@ -213,7 +213,8 @@ Start-up overshoot with the folded Z
    The fold node cannot lift Z as close to VIN as a source straight into Z
    could, so Z starts its release lower and the pass device turns on
    earlier. With the 0.4 pF release capacitor VOUT reached 1.43 V at fast
-   and hot (``startup``). With 0.8 pF the release is near 0.6 V/us.
+   and hot (``startup``). With 0.8 pF the release is near 0.6 V/us, and the
+   peak is 1.222 V, or 1.305 V when the reference arrives 12 us late.
 
 Output noise of the folded Z
    The folded Z adds the fold source and the Z sink to the noise at Z, and
