@@ -11,8 +11,7 @@ vx xsrc 0 0.6
 rx xsrc x 10k
 
 * gain node held through 1 kOhm
-* The X sweep holds Z at 1 V, below the fold node, so that the drain junction of the fold
-* cascode never feeds the fold node from the bench.
+* The X sweep holds Z at 1 V, inside the span of the gain node at every corner.
 vz zsrc 0 dc {vdd - 1.0} ac 1
 rz zsrc z 1k
 
@@ -39,6 +38,8 @@ ac lin 1 1 1
 let rz_high = real(-v(z)/i(vz))/1e6
 
 * quiescent current of the X stage, read from the fixed sink's degeneration
+* The driven sink's idle and the class-AB stack current into X nearly cancel, so the
+* common-gate device carries about the fixed sink current at idle.
 alter vz dc = 1.0
 op
 let iq_ua = 15*v(xccii.ssx)/v(rep)
