@@ -38,8 +38,8 @@ ac lin 1 1 1
 let rz_high = real(-v(z)/i(vz))/1e6
 
 * quiescent current of the X stage, read from the fixed sink's degeneration
-* The driven sink's idle and the class-AB stack current into X nearly cancel, so the
-* common-gate device carries about the fixed sink current at idle.
+* The driven sink's idle less the class-AB stack current into X adds up to 10% to it in
+* the common-gate device, so the ratio below reads up to 10% high.
 alter vz dc = 1.0
 op
 let iq_ua = 15*v(xccii.ssx)/v(rep)
