@@ -182,7 +182,7 @@ Bias ports left floating in the extracted netlist
 Bias mirror wells apart from VIN
    The well-tie rows above and below the PMOS mirror were joined only to the
    sources, so LVS found the PMOS bodies and sources on a net of their own.
-   The two tie rows are now joined at both ends and dropped to the VIN track.
+   Every well-tie row now has a drop of its own to the VIN track.
 
 Off-grid vias and notches in the first bias layout
    Vias spread evenly along the drain strips landed off the 5 nm grid (136
@@ -190,3 +190,84 @@ Off-grid vias and notches in the first bias layout
    a track pitch apart left Metal3 and Metal4 notches and a Via3 spacing
    error. Every drawn coordinate is now snapped to 5 nm, and drops of one
    net either share their x or keep a full pitch apart.
+
+Fold node lag in the class-AB conveyor
+   The first folded conveyor had a 15 uA common-gate device, an 80/2 um fold
+   cascode in its own well on the fold node, and undecoupled cascode gates.
+   The fold node then sat inside the X-to-Z path, and the ``loop`` bench gave
+   40.7 degrees at 10 mA and 30.4 degrees at 1 mA at typical. The cascode is
+   now 40/1 um with its well on VIN, both cascode gate lines have 0.5 pF, and
+   the follower output has 0.54 pF instead of 0.36 pF. The margins are 67 and
+   41 degrees at typical.
+
+Z sink cascode in triode at fast and hot
+   Two stacked NMOS diodes set the Z sink cascode gate. They put the lower
+   sink device at 0.65 V at fast and hot, where the degeneration drop is
+   largest, and the Z resistance at 0.7 V was 13.6 MOhm. The cascode line
+   now stands on rppd that tracks the degeneration drop, and the NMOS unit is
+   30/5 um, so its saturation voltage stays near 0.1 V. The Z resistance is
+   35 MOhm at 0.7 V and 25 MOhm at 2.6 V at fast and hot (``xdrive``).
+
+Zero-current state of the cascoded bank reference
+   The PMOS cascode of the reference unit took its gate from a line whose
+   sink was mirrored from the NMOS reference itself. The operating point at
+   typical settled with the bank off and VOUT at 0.1 V. The VCP sink now
+   copies the VCN line, which comes from a PMOS source.
+
+Driven sink ratio lost to narrow fingers
+   A 1 um wide reference for the driven sink against 10 um fingers gave a
+   ratio near 20 instead of 40, and X sank only 2.3 times its quiescent
+   current at slow and cold. All driven sink devices now use 2 um fingers,
+   and X sinks 4.3 times the fixed sink current at every corner.
+
+Loop bench phase wrap at 300 kHz
+   With 0.3 pF on the bias gate line and C_Z of 2.05 pF, the open main loop
+   had a resonance near 300 kHz at slow and cold and 0.1 mA. The ``loop``
+   bench's phase jumped by more than 180 degrees between two points there
+   and printed a margin of 421 degrees. 2.4 pF on the bias line and C_Z back
+   at 2.4 pF remove the resonance. The margin at 20 uA, fast and hot, is
+   37 degrees.
+
+Start-up overshoot with the folded Z
+   The fold node cannot lift Z as close to VIN as a source straight into Z
+   could, so Z starts its release lower and the pass device turns on
+   earlier. With the 0.4 pF release capacitor VOUT reached 1.43 V at fast
+   and hot (``startup``). With 0.8 pF the release is near 0.6 V/us, and the
+   peak is 1.222 V, or 1.305 V when the reference arrives 12 us late.
+
+Output noise of the folded Z
+   The folded Z adds the fold source and the Z sink to the noise at Z, and
+   the single-unit bank reference reaches Z eight times over. The ``noise``
+   bench gives 134 uVrms at slow and cold and 166 uVrms at fast and hot,
+   against the 60 uVrms stretch row that the first conveyor met. About a
+   third of the noise power comes from the reference units and their
+   degeneration. A four-unit reference would halve that share for 15 uA more,
+   which the ground current budget does not hold, so the stretch row stays
+   unmet.
+
+Release boost on the driven sink's excess
+   The load release from 10 to 0.1 mA overshoots to 1.441 V at typical,
+   1.450 V at slow and cold and 1.460 V at fast and hot (``release``). Three
+   boosts that add a multiple of the driven sink's excess into Z were tried,
+   each a copy of the driven sink against a threshold from the bias, with
+   the excess mirrored from VIN into Z. The figures are from plain ngspice
+   runs of the ``release`` and ``startup`` decks.
+
+   1. Half of the driven sink against 1 uA, times 20. The boost ran at idle.
+      The release deck found no regulated final level at typical and at fast
+      and hot, and the start-up with the late reference settled at 0.70 V.
+   2. The whole driven sink against 3 uA, times 10. It never fired, and the
+      peak stayed at 1.441 V at typical.
+   3. Four fifths of the driven sink against 2 uA, times 20. The peak fell to
+      1.281 V at typical and 1.268 V at slow and cold, but the copy ran at
+      2.6 V VDS and read 40% high, so the boost also ran at idle. The
+      operating point settled at 0.97 V at typical and 0.81 V at fast and
+      hot, and the release at fast and hot ended at 1.04 V.
+
+   The cause is the class-AB law. The translinear control keeps the product
+   of the driven sink and common-gate currents fixed, and the common-gate
+   device carries 16 to 20 uA. The 1 to 4 uA that X sinks during a release
+   raise the driven sink by only 6 to 30%, less than the spread of its idle
+   current between corners (1.4 to 2.9 uA). A threshold that the release
+   reaches is therefore also reached at idle. The boost is not in the
+   conveyor, and the peak row stays open.
