@@ -1,7 +1,7 @@
 # torrid-rail build and sign-off
 
 CONFIG := signoff/torrid_rail.toml
-BLOCKS := bias
+BLOCKS := bias ccii
 PYTHON ?= /usr/bin/python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)

@@ -146,16 +146,4 @@ xmcl Z CLG VIN VIN sg13_hv_pmos w=2u l=0.5u ; holds Z within 0.1 V of VIN agains
 xrg BGOOD CLG VSS rhigh w=0.5u l=620u ; 2 MOhm
 xcm Z CLG cap_cmim w=23u l=23u ; 0.8 pF, sets the release rate with xrg
 
-* wire-load estimates
-cwx X VSS 10f
-cwz Z VSS 10f
-cwf F VSS 10f
-cwd DRIVE VSS 5f
-cwa1 A1 VSS 5f
-cwng NG VSS 5f
-cwcn VCN VSS 5f
-cwcp VCP VSS 5f
-cwm M VSS 5f
-cwg G VSS 5f
-
 .ends ccii

@@ -271,3 +271,27 @@ Release boost on the driven sink's excess
    current between corners (1.4 to 2.9 uA). A threshold that the release
    reaches is therefore also reached at idle. The boost is not in the
    conveyor, and the peak row stays open.
+
+Conveyor n-well against the guard ring
+   In the first conveyor layout the n-well of the widest PMOS row reached to
+   within 0.9 um of the guard ring, and the kit's deck reported NW.c, NW.f,
+   NBL.f and LU.a where the ring's substrate tie met the well. The block is
+   now 5 um wider than its widest row, and the well ends 1.6 um past its tie
+   rows.
+
+Drain drops beside a drain strip
+   A drain drop placed 0.07 um off its drain strip left a 0.08 um Metal2
+   notch between the pad and the strip (M2.b). Drain drops now sit on a strip
+   or at least 0.55 um from every strip.
+
+Supply rejection lost in the drawn blocks
+   With both blocks extracted, ``signoff sim signoff/torrid_rail.toml psrr
+   --corner tt`` gave 37.2 dB at 100 kHz and 17.3 dB at 1 MHz, against 44.4
+   and 26.4 dB with both on the schematic. The conveyor alone extracted gave
+   42.4 and 24.2 dB, so most of the loss was in the bias cell. Its tracks and
+   spines were sorted by name, which put the cascode gate line vnc and the
+   mirror gate line vp side by side (14 fF), and about a seventh of the
+   supply ripple reached vnc. The conveyor had VCN beside VCP (36 fF) in the
+   same way. Tracks and spines are now ordered so that nets held to VSS and
+   nets that ride on VIN are separated by the two supply tracks, which left
+   5 fF between vnc and vp and gave 41.9 and 21.1 dB.

@@ -299,6 +299,11 @@ rows = [
 ]
 ports = ["VIN", "VSS", "IBCC", "IBSF", "IBWC", "BGOOD"]
 
+# Nets that ride on VIN are kept apart from those held to VSS, with the two supplies between
+# them in every channel and among the spines, because a volt of VIN coupled into the gate
+# lines reaches every output current.
+riding = {"VIN", "vp", "sense", "BGOOD", "IBCC", "IBSF", "IBWC"}
+
 # collect the tracks of each channel from the terminals facing it
 channels = [set() for _ in range(len(rows) + 1)]
 for index, (parts, tie, well) in enumerate(rows):
@@ -311,7 +316,8 @@ counts = {}
 for nets in channels:
     for net in nets:
         counts[net] = counts.get(net, 0) + 1
-spines = sorted(net for net, count in counts.items() if count > 1)
+order = lambda net: (net in riding, net == "VSS", net != "VIN", net)
+spines = sorted((net for net, count in counts.items() if count > 1), key=order)
 spine_x = {net: 2.0 + k * PITCH for k, net in enumerate(spines)}
 left = 4.0 + len(spines) * PITCH
 
@@ -320,7 +326,7 @@ ties = []
 placed = []
 cursor = 2.0
 for index in range(len(rows) + 1):
-    nets = sorted(channels[index])
+    nets = sorted(channels[index], key=order)
     for k, net in enumerate(nets):
         router.tracks[(index, net)] = [cursor + 0.8 + k * PITCH, None, None]
     cursor += 0.8 + len(nets) * PITCH if nets else 0.5
