@@ -1,6 +1,8 @@
 # torrid-rail build and sign-off
 
+SHELL := /bin/bash
 CONFIG := signoff/torrid_rail.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= /usr/bin/python3
 JOBS ?= $(shell nproc)
 
@@ -20,8 +22,15 @@ test: unit signoff pending
 unit: logic
 	$(PYTHON) -m pytest -q tests
 
+# run every configuration, keep each log, and fail if any one failed
 signoff: logic
-	signoff run $(CONFIG) -j $(JOBS)
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log; \
+	    [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

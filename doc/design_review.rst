@@ -86,8 +86,9 @@ cases (S1 to S4) came from a later reading of the plan.
      - TEST held high through power-up samples code 0 before VOUT has
        settled, and up-shifters may power up on when VDD12 is absent.
      - medium
-     - The sequencer is held in reset until BGOOD and waits 40 clocks
-       before code 0. Up-shifters default to off.
+     - The sequencer is held in reset until BGOOD and waits 32 clocks
+       (16 us at 2 MHz) before code 0, so code 0 is sampled at least 24 us
+       after the ramp starts. Up-shifters default to off.
      - ``func`` second run and ``selftest`` with TEST high from power-up
    * - R10
      - At 3.6 V the comparator latches and shifters would hold 3.6 V across

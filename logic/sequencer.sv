@@ -15,13 +15,15 @@ module sequencer (
     output logic       done
 );
 
-  localparam int WaitClocks = 40;
-  localparam int SlotClocks = 16;
+  // The wait ends about 24 us after the supply ramp starts, past the 20 us start-up bound.
+  // A slot is 4 us at 2 MHz, longer than the 3 us settling bound of a full load step.
+  localparam int WaitClocks = 32;
+  localparam int SlotClocks = 8;
 
-  // The strobe rises at the start of slot count 13 and the sample is taken at the end of
-  // count 15, so the comparators and the down-shifters get two full clocks to settle.
-  localparam int StrobeCount = 13;
-  localparam int SampleCount = 15;
+  // The strobe rises at the start of slot count 5 and the sample is taken at the end of
+  // count 7, so the comparators and the down-shifters get two full clocks to settle.
+  localparam int StrobeCount = SlotClocks - 3;
+  localparam int SampleCount = SlotClocks - 1;
 
   typedef enum logic [1:0] {
     Idle,
@@ -34,7 +36,8 @@ module sequencer (
   logic       ready;
   state_t     state;
   logic [5:0] wait_count;
-  logic [3:0] slot_count;
+  logic [2:0] slot_count;
+  logic       in_window;
   logic       all_in_window;
 
   // synchronise test and bgood
@@ -44,6 +47,7 @@ module sequencer (
   end
 
   assign ready = ready_sync[1];
+  assign in_window = ~hi & ~lo;
 
   // sequence
   always_ff @(posedge clk or negedge test) begin
@@ -83,13 +87,15 @@ module sequencer (
         end
 
         Step: begin
-          clkc       <= (slot_count == 4'(StrobeCount - 1));
-          slot_count <= slot_count + 4'd1;
-          if (slot_count == 4'(SampleCount)) begin
-            all_in_window <= all_in_window & ~hi & ~lo;
-            if (code == 3'd7) begin
+          clkc       <= (slot_count == 3'(StrobeCount - 1));
+          slot_count <= slot_count + 3'd1;
+
+          // end at the first sample outside the window, or after code 7
+          if (slot_count == 3'(SampleCount)) begin
+            all_in_window <= all_in_window & in_window;
+            if (code == 3'd7 || !in_window) begin
               state <= Finished;
-              pass  <= all_in_window & ~hi & ~lo;
+              pass  <= all_in_window & in_window;
               done  <= 1'b1;
               en    <= 1'b0;
               code  <= '0;

@@ -115,20 +115,20 @@ def test_noise_of_a_known_resistor(tmp_path):
     assert values["vn_rms_uv"] == pytest.approx(expected, rel=0.03)
 
 
-@pytest.mark.parametrize("bench, standin, flags", [
-    ("selftest", "selftest_both_pass", {"pass_noload": 1, "pass_light": 1, "pass_flag": 1}),
-    ("selftest", "selftest_flags", {"pass_noload": 1, "pass_light": 0, "pass_flag": 0}),
-    ("selftest", "selftest_flags_swapped", {"pass_noload": 0, "pass_light": 1, "pass_flag": 0}),
-    ("selftest", "selftest_undone", {"pass_noload": 0, "pass_light": 0, "pass_flag": 0}),
-    ("selftest_pullup", "selftest_both_fail", {"fail_noload": 1, "fail_light": 1, "fail_flag": 1}),
-    ("selftest_pullup", "selftest_flags", {"fail_noload": 0, "fail_light": 1, "fail_flag": 0}),
-    ("selftest_pullup", "selftest_flags_swapped", {"fail_noload": 1, "fail_light": 0, "fail_flag": 0}),
-    ("selftest_pullup", "selftest_undone", {"fail_noload": 0, "fail_light": 0, "fail_flag": 0}),
+@pytest.mark.parametrize("bench, standin, flag", [
+    ("selftest", "selftest_passes", ("pass_flag", 1)),
+    ("selftest", "selftest_flags", ("pass_flag", 0)),
+    ("selftest", "selftest_pass_dropped", ("pass_flag", 0)),
+    ("selftest", "selftest_undone", ("pass_flag", 0)),
+    ("selftest_pullup", "selftest_flags", ("fail_flag", 1)),
+    ("selftest_pullup", "selftest_passes", ("fail_flag", 0)),
+    ("selftest_pullup", "selftest_pass_dropped", ("fail_flag", 1)),
+    ("selftest_pullup", "selftest_undone", ("fail_flag", 0)),
 ])
-def test_selftest_flags_need_every_case(tmp_path, bench, standin, flags):
-    values, _ = figures(tmp_path, bench, standin)
-    for name, flag in flags.items():
-        assert values[name] == flag
+def test_selftest_flags_read_at_the_end(tmp_path, bench, standin, flag):
+    values, _ = figures(tmp_path, bench, standin, iload=1e-4)
+    name, expected = flag
+    assert values[name] == expected
 
 
 def test_function_error_at_both_loads(tmp_path):

@@ -1,7 +1,7 @@
-* result pins per test: PASS is high only after the first test, with no external load
+* result pins: DONE rises with PASS low, VOUT 15 mV high
 
 .subckt torrid_rail VIN VSS VOUT VREF VDD12 TEST CLK PASS DONE
 vout VOUT VSS 1.215
-vpass PASS VSS pwl(0 0 95u 0 95.1u 1.2 104u 1.2 104.1u 0)
-vdone DONE VSS pwl(0 0 100u 0 100.1u 1.2 104u 1.2 104.1u 0 190u 0 190.1u 1.2)
+vpass PASS VSS 0
+vdone DONE VSS pwl(0 0 30u 0 30.1u 1.2)
 .ends torrid_rail

@@ -21,6 +21,8 @@ The error amplifier is a high-gain current conveyor (CCII∞, after *CMOS Curren
 
 A self-test runs when TEST is high: a SystemVerilog sequencer steps a switched load sink through eight codes from 0 to 10 mA and samples a clocked window comparator at each code. PASS is latched only when every sample lies between 1.14 and 1.26 V.
 
+The sequencer leaves reset two clocks after TEST and BGOOD are both high, waits 32 clocks for the output to settle, and then holds each code for 8 clocks, strobing the comparators two clocks before the end of the slot. The test ends at the first sample outside the window, with DONE high and PASS low, or after code 7. At the 2 MHz tester clock a passing part takes 48.75 us from TEST rising to DONE, and a part that fails at code 0 takes 20.5 us (both from an Icarus run of `logic/sequencer.sv`). A tester that sees no DONE within 60 us must count the part as failed.
+
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), from one `signoff run signoff/torrid_rail.toml` of commit c52a488 in a clean clone. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
