@@ -76,6 +76,32 @@ foreach k 1 2 3 4 5 6 7
     echo "pm_$names[$k]_deg = $&margin"
   end
   echo "ugf_$names[$k]_mhz = $&crossover"
+
+  * gain margin where the phase first reaches -180 degrees above the crossover
+  * A phase that stays above -180 degrees up to 1 GHz prints no_crossing_db, a figure that
+  * no row can miss. The meas runs only where a crossing exists, because a failed meas
+  * keeps an old value. A phase already past -180 degrees at the crossover fails.
+  let no_crossing_db = 999
+  let f180 = -1
+  let gain180 = 1000
+  if ugf > 0
+    let above = real(frequency) gt ugf
+    let phase_above = tph*above
+    if vecmin(phase_above) < -180
+      meas ac f180 when tph=-180 cross=1 from=ugf
+      meas ac gain180 find tdb at=f180
+    end
+  end
+  let gain_margin = -gain180
+  if ugf < 0 or phase <= -180
+    echo "gm_$names[$k]_db = failed"
+  else
+    if f180 < 0
+      echo "gm_$names[$k]_db = $&no_crossing_db"
+    else
+      echo "gm_$names[$k]_db = $&gain_margin"
+    end
+  end
 end
 .endc
 .end

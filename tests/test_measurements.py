@@ -29,25 +29,47 @@ def known_loop(current):
         s = 2j * math.pi * f
         return (1 / r1) * rz / (1 + s * rz * cz) / (1 + s / pole) * gm / (conductance + s * load)
 
+    def phase(f):
+        return -math.degrees(math.atan(2 * math.pi * f * rz * cz) + math.atan(2 * math.pi * f / pole)
+                             + math.atan(2 * math.pi * f * load / conductance))
+
     crossover = brentq(lambda f: abs(gain(f)) - 1, 1e3, 1e9)
-    return crossover, 180 + math.degrees(np.angle(gain(crossover)))
+    inversion = brentq(lambda f: phase(f) + 180, crossover, 1e9)
+    return crossover, 180 + phase(crossover), -20 * math.log10(abs(gain(inversion)))
 
 
 def test_loop_margin_matches_hand_analysis(tmp_path):
     values, _ = figures(tmp_path, "loop", "loop_known")
     cases = {"light": 100e-6, "heavy": 10e-3, "min": 20e-6, "mid": 1e-3, "topcode": 10.1e-3, "r2high": 10e-3, "r2low": 10e-3}
     for case, current in cases.items():
-        crossover, margin = known_loop(current)
+        crossover, margin, gain_margin = known_loop(current)
+        print(f"{case}: expect {margin:.2f} deg and {gain_margin:.2f} dB")
         assert values[f"pm_{case}_deg"] == pytest.approx(margin, abs=0.5)
         assert values[f"ugf_{case}_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+        assert values[f"gm_{case}_db"] == pytest.approx(gain_margin, abs=0.2)
     assert values["vout_r2high_v"] == pytest.approx(1.04, abs=0.01)
     assert values["vout_r2low_v"] == pytest.approx(1.29, abs=0.01)
+
+
+def test_loop_phase_above_inversion_gives_no_crossing_figure(tmp_path):
+    values, _ = figures(tmp_path, "loop", "loop_single_pole")
+    for case in ("light", "heavy", "min", "mid", "topcode", "r2high", "r2low"):
+        assert values[f"pm_{case}_deg"] > 85
+        assert values[f"gm_{case}_db"] == 999
+
+
+def test_loop_past_inversion_at_crossover_fails(tmp_path):
+    values, _ = figures(tmp_path, "loop", "loop_unstable")
+    assert values["pm_heavy_deg"] < 0
+    assert values["gm_heavy_db"] == "failed"
 
 
 def test_loop_without_crossover_fails(tmp_path):
     values, _ = figures(tmp_path, "loop", "loop_flat")
     assert values["pm_light_deg"] == "failed"
     assert values["pm_heavy_deg"] == "failed"
+    assert values["gm_light_db"] == "failed"
+    assert values["gm_heavy_db"] == "failed"
 
 
 @pytest.mark.parametrize("standin, settle", [("step_up", 15.0), ("step_down", 20.0)])
