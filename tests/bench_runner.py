@@ -50,12 +50,17 @@ def run(bench, standin, folder, params=None):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600,
                           env=dict(os.environ, PDK="ihp-sg13g2"))
     log = done.stdout + done.stderr
+    return parse_values(log), log
+
+
+def parse_values(text):
+    """Every "name = value" line of a log, as floats where they parse."""
     values = {}
-    for line in log.split("\n"):
+    for line in text.split("\n"):
         match = VALUE.match(line)
         if match:
             try:
                 values[match[1].lower()] = float(match[2])
             except ValueError:
                 values[match[1].lower()] = match[2]
-    return values, log
+    return values

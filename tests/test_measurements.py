@@ -1,12 +1,15 @@
 """Known-answer tests of the figures that the bench decks compute."""
 
 import math
+import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from bench_runner import run
+from bench_runner import ROOT, parse_values, run
 
 BOLTZMANN = 1.380649e-23
 OUTPUT_CAP = 99.85e-12
@@ -161,3 +164,52 @@ def test_function_error_at_both_loads(tmp_path):
 def test_output_before_code_zero_with_test_high(tmp_path):
     values, _ = figures(tmp_path, "selftest", "selftest_flags")
     assert values["vout_err_testhigh_mv"] == pytest.approx(15.0, abs=0.2)
+
+
+def gate_figures(tmp_path, standin):
+    """Run the gates deck around a stand-in, then its post script on the table it wrote."""
+    values, _ = figures(tmp_path, "gates", standin, vdd=3.6)
+    print(f"reading the gate table of {standin}")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "gate_voltage.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), timeout=60)
+    values.update(parse_values(done.stdout))
+    return values, done
+
+
+def gate_stand_in(drive):
+    """Supply and output levels of the gate stand-ins, with both cores loading the 1 Ohm supply resistor."""
+    light, heavy = 12e3, 1 / (1 / 12e3 + 1 / 121.2)
+    supply = 3.6 / (1 + 1 / (drive + light) + 1 / (drive + heavy))
+    return supply, supply * light / (drive + light), supply * heavy / (drive + heavy)
+
+
+@pytest.mark.parametrize("standin, drive", [("gates_light_source", 1e3), ("gates_heavy_drain", 2e3)])
+def test_gate_voltage_takes_the_worst_device_edge_and_load(tmp_path, standin, drive):
+    values, done = gate_figures(tmp_path, standin)
+    supply, light, heavy = gate_stand_in(drive)
+    source, drain = max(light, heavy), max(supply - light, supply - heavy)
+    assert source != pytest.approx(drain, abs=0.05)
+    assert done.returncode == 0
+    assert values["devices_checked"] == 4
+    assert values["vgs_core_max_v"] == pytest.approx(source, abs=2e-3)
+    assert values["vgd_core_max_v"] == pytest.approx(drain, abs=2e-3)
+    assert values["gate_voltage_core_v"] == pytest.approx(max(source, drain), abs=2e-3)
+
+
+def test_gate_voltage_without_devices_fails(tmp_path):
+    values, done = gate_figures(tmp_path, "gates_no_mos")
+    assert done.returncode != 0
+    assert values["gate_voltage_core_v"] == "failed"
+
+
+@pytest.mark.parametrize("table", [
+    "",
+    " PSP103VA: A simulator independent device loaded with OSDI\n     device n.xa n.xb\n        vgs 1.0 ?????????\n        vds 0.5 0.5\n",
+    " PSP103VA: A simulator independent device loaded with OSDI\n     device n.xa n.xb\n        vgs 1.0\n        vds 0.5 0.5\n",
+])
+def test_gate_voltage_of_a_garbled_table_fails(tmp_path, table):
+    (tmp_path / "gate_table.txt").write_text(table)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "gate_voltage.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), timeout=60)
+    assert done.returncode != 0
+    assert parse_values(done.stdout)["gate_voltage_core_v"] == "failed"
