@@ -31,9 +31,15 @@ meas tran ibias_end find ibias at=39.9u
 meas tran vin_end find v(vin) at=39.9u
 
 * crossing times
+* A reference that never starts leaves only leakage, which still rises with VIN and crosses
+* 90% of its own final value. Below 1 uA, a fifth of the design current, no start time is
+* read.
 let threshold = 0.9 * iref_end
 let half = 0.5 * vin_end
-meas tran t_start when iref=threshold rise=1
+let t_start = -1
+if iref_end > 1u
+  meas tran t_start when iref=threshold rise=1
+end
 meas tran t_good when v(bgood)=half rise=1
 
 echo "figures"
@@ -41,7 +47,11 @@ let start_us = t_start * 1e6
 let bgood_us = t_good * 1e6
 let iref_ua = iref_end * 1e6
 let ibias_ua = ibias_end * 1e6
-print start_us
+if t_start < 0
+  echo "start_us = failed"
+else
+  print start_us
+end
 print bgood_us
 print iref_ua
 print ibias_ua

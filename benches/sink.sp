@@ -74,8 +74,14 @@ print i0_ua
 print ivin_off_ua
 print ivin_start_ua
 print ivout_off_ua
-print step_min_lsb
-print step_max_lsb
+* A sink that hardly conducts at code 7 has no LSB to measure steps in.
+if ic7 > 1m
+  print step_min_lsb
+  print step_max_lsb
+else
+  echo "step_min_lsb = failed"
+  echo "step_max_lsb = failed"
+end
 print dip34_ma
 .endc
 

@@ -213,3 +213,87 @@ def test_gate_voltage_of_a_garbled_table_fails(tmp_path, table):
                           env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), timeout=60)
     assert done.returncode != 0
     assert parse_values(done.stdout)["gate_voltage_core_v"] == "failed"
+
+
+def known_follower():
+    """Crossover and margin of tests/cases/xloop_known.spice, worked out by hand."""
+    inner, outer, resistance, pole = 1e-3, 0.2e-3, 1e3, 1 / (2 * math.pi * 1e3 * 15.915494e-12)
+    node = 1 / (1 / 60e3 + 1 / (60e3 + 100))
+
+    # X carries its own 1 pF and the 10 fF of the sense gate
+    def gain(f):
+        s = 2j * math.pi * f
+        return inner * resistance / (1 + s / (2 * math.pi * pole)) * outer / (1 / node + s * 1.01e-12)
+
+    crossover = brentq(lambda f: abs(gain(f)) - 1, 1e3, 1e9)
+    return crossover, 180 + math.degrees(np.angle(gain(crossover)))
+
+
+def test_follower_margin_matches_hand_analysis(tmp_path):
+    values, _ = figures(tmp_path, "xloop", "xloop_known", vdd=3.3)
+    crossover, margin = known_follower()
+    print(f"expect {crossover / 1e6:.3f} MHz and {margin:.2f} deg")
+    assert values["ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert values["pm_deg"] == pytest.approx(margin, abs=1.0)
+
+
+def test_follower_without_crossover_gives_no_margin(tmp_path):
+    values, _ = figures(tmp_path, "xloop", "xloop_flat", vdd=3.3)
+    assert not isinstance(values.get("pm_deg"), float)
+
+
+def test_bias_start_time_flag_and_currents(tmp_path):
+    values, _ = figures(tmp_path, "biasstart", "bias_known", vdd=3.3)
+    assert values["start_us"] == pytest.approx(5.8, abs=0.05)
+    assert values["bgood_us"] == pytest.approx(12.5, abs=0.05)
+    assert values["iref_ua"] == pytest.approx(5.0, abs=0.01)
+    assert values["ibias_ua"] == pytest.approx(6.6, abs=0.02)
+
+
+def test_bias_that_never_starts_gives_no_start_time(tmp_path):
+    values, _ = figures(tmp_path, "biasstart", "bias_dead", vdd=3.3)
+    assert values["start_us"] == "failed"
+    assert values["iref_ua"] < 0.01
+
+
+@pytest.mark.parametrize("standin, weights", [
+    ("sink_small_step_late", (1.5, 2.6, 5.0)),
+    ("sink_small_step_early", (1.0, 2.4, 4.4)),
+])
+def test_sink_codes_and_worst_steps(tmp_path, standin, weights):
+    values, _ = figures(tmp_path, "sink", standin, vdd=3.3, vlogic=1.2)
+    offset = 2e-3
+    codes = [offset + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in range(8)]
+    steps = [codes[code + 1] - codes[code] for code in range(7)]
+    lsb = codes[7] / 7
+    print(f"expect steps {[round(step / lsb, 4) for step in steps]} LSB")
+    assert values["i7_ma"] == pytest.approx(codes[7], rel=1e-3)
+    assert values["i1_ma"] == pytest.approx(codes[1], rel=1e-3)
+    assert values["i0_ua"] == pytest.approx(offset * 1e3, rel=0.01)
+    assert values["step_min_lsb"] == pytest.approx(min(steps) / lsb, rel=1e-3)
+    assert values["step_max_lsb"] == pytest.approx(max(steps) / lsb, rel=1e-3)
+    assert values["ivin_off_ua"] == pytest.approx(0.33, abs=0.01)
+    assert values["ivout_off_ua"] == pytest.approx(0, abs=0.01)
+    assert offset <= values["dip34_ma"] <= min(codes[3], codes[4]) + 1e-3
+
+
+def test_sink_that_sinks_nothing_gives_no_steps(tmp_path):
+    values, _ = figures(tmp_path, "sink", "sink_dead", vdd=3.3, vlogic=1.2)
+    assert values["i7_ma"] == pytest.approx(0, abs=1e-3)
+    assert not isinstance(values.get("step_min_lsb"), float)
+
+
+@pytest.mark.parametrize("standin, high, low, errors, gate", [
+    ("wcomp_known", [0, 0, 0, 0, 1], [1, 0, 0, 0, 0], 0, 2.6),
+    ("wcomp_swapped_taps", [0, 1, 1, 1, 1], [1, 1, 1, 1, 0], 6, 2.7),
+    ("wcomp_stuck", [0, 0, 0, 0, 0], [0, 0, 0, 0, 0], 2, 2.6),
+])
+def test_window_readings_errors_and_gate_voltage(tmp_path, standin, high, low, errors, gate):
+    values, _ = figures(tmp_path, "wcomp", standin, vdd=3.3, vlogic=1.2)
+    for level, hi, lo in zip((113, 116, 120, 124, 127), high, low):
+        assert values[f"hi_{level}"] == hi
+        assert values[f"lo_{level}"] == lo
+    assert values["wcomp_errors"] == errors
+    assert values["vgs_max_v"] == pytest.approx(gate, abs=2e-3)
+    assert values["vlr_off_v"] == pytest.approx(2.3, abs=2e-3)
+    assert values["vlr_on_v"] == pytest.approx(2.3, abs=2e-3)
