@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 
 include logic/logic.mk
 
-.PHONY: all func test unit signoff pending clean
+.PHONY: all func test unit signoff pending crossings clean
 
 all: func
 
@@ -22,6 +22,10 @@ unit: logic
 
 signoff: logic
 	signoff run $(CONFIG) -j $(JOBS)
+
+# shortest bench of each block at the corner crossings, outside CI
+crossings:
+	signoff run crossings/torrid_rail_crossings.toml -j 2
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -20,6 +20,12 @@ rload VOUT 0 12k
 vheavy HEAVY 0 0
 bheavy VOUT 0 i = v(VOUT)*v(HEAVY)/121.2
 
+* start from the light-load state at VIN = 3.0 V, the first point of the sweep
+* Without these, the operating point of some mismatch samples at slow_cold is not found at
+* all (sample 5 stops with "timestep too small" in the bias core). They sit on block ports only.
+.nodeset v(VOUT)=1.2 v(xdut.FB)=0.6 v(xdut.Z)=1.5 v(xdut.PG)=2.25 v(xdut.ISENSE)=0.65
+.nodeset v(xdut.IBCC)=1.7 v(xdut.IBSF)=1.9 v(BGOOD)=3.0
+
 .control
 set num_threads=1
 save v(VOUT)
