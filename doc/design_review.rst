@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. Each finding below was worked by hand from the
 plan's own numbers. The table keeps the failing case, its severity, the fix
-that went into the design, and the bench that covers it. A second set of
-cases (S1 to S4) came from a later reading of the plan.
+that went into the design, and the bench that covers it. T4 and T5 come from
+the review after the first transistor build. A second set of cases (S1 to S4)
+came from a later reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +96,29 @@ cases (S1 to S4) came from a later reading of the plan.
      - medium
      - Latches and the VIN side of the shifters run from a local rail one
        VGS below VIN.
-     - ``wcomp`` figure ``vgs_max_v`` at the fast corner
+     - ``wcomp`` figure ``vgs_max_v`` at the fast corner, and ``gates``
+       figure ``gate_voltage_core_v`` for bias, ccii, sfbuf and pass (project
+       row ``gate_voltage_core``, missed, see ``signoff/pending``)
+   * - T4
+     - ``dc``, ``psrr``, ``loop`` and ``noise`` find their operating point
+       only through ngspice's transient fallback, so a high-impedance node
+       such as Z may be unsettled where the small-signal figures are taken.
+     - medium
+     - Open. Nodesets on the block ports alone do not make the operating
+       point converge directly. In ``dc`` they let every mismatch sample
+       converge, which one sample at slow and cold did not.
+     - ``dc`` with 30 samples at every corner; the fallback note of
+       ``signoff run``
+   * - T5
+     - The phase margin at 20 uA was 35.9 degrees at fast and hot, and the
+       gain margin at 1 mA 5 to 7 dB.
+     - medium
+     - Open. ``loop`` prints the gain margin of every load case, held at
+       10 dB, and the phase margin at 20 uA is held at 40 degrees. Both
+       wait for the class-AB conveyor.
+     - ``loop`` at every corner (project rows ``gain_margin_20u``,
+       ``gain_margin_0m1``, ``gain_margin_1m``, ``gain_margin_10m`` and
+       ``phase_margin_20u``)
    * - S1
      - The self-test result depends on the load of the digital block on
        VOUT. At 0.5 mA with the pull-up a faulty part passes, and at 10 mA

@@ -171,3 +171,34 @@ Pull-up fault missed at -40 C with 0.1 mA of external load
    (9.5 kOhm units), which reads correctly at every corner and mismatch
    sample and lifts the faulty VOUT to 1.271 V, so the self-test reports FAIL
    at slow and cold with 0.1 mA as well. The margin at T126 is only 5.5 mV.
+
+Gain margin at 1 mA below 10 dB
+   The ``loop`` bench gave 5.6 dB at typical, 5.9 dB at slow and cold and
+   5.1 dB at fast and hot (schematic, ``signoff sim`` of ``loop`` at each
+   corner). At fast and hot the loop phase reaches -180 degrees at 15 MHz,
+   where the loop gain is still -5 dB. The phase margin at the same load is
+   50 to 51 degrees, so the phase margin alone hides it. No fix is in the
+   present conveyor. The class-AB conveyor sets the X loop and C_Z again.
+
+Core gate-drain voltages above 3.3 V at 3.6 V
+   The ``gates`` bench (schematic, fast_hot, VIN 3.6 V, after start-up) read
+   3.59 V from gate to drain on the bias cell's BGOOD pull-down ``xmdn``,
+   whose gate sits on the start-up node near 0 V while its drain holds BGOOD
+   at VIN. The start-up switch ``xmx`` and the hysteresis device ``xmh``
+   carry 3.38 V between the start-up node and the comparator node. The test
+   block's own figure had only covered the comparator and shifters. The bias
+   cell needs these devices stacked or their nodes limited, which is not done
+   yet.
+
+Operating point found only by the transient fallback
+   ``dc``, ``psrr``, ``loop`` and ``noise`` still reach their operating
+   point through ngspice's transient fallback at every corner. Nodesets on
+   every block port, taken from a settled transient, did not change that.
+   Plain ngspice runs of the loop's 0.1 mA case at typical showed that the
+   operating point converges directly only when the conveyor's follower
+   output and the bias core's NMOS gate line are set as well, and both are
+   inner nets. A transient fallback alone, with gmin and source stepping
+   turned off, left VOUT at 1.221 V instead of 1.2005 V, so the concern is
+   real. In ``dc`` the port nodesets now let mismatch sample 5 at slow and
+   cold converge, where it had stopped with "timestep too small" in the
+   bias core.

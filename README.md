@@ -89,7 +89,7 @@ make          # build the sequencer and run the whole regulator at the typical c
 make test     # measurement tests, then `signoff run signoff/torrid_rail.toml` and the open items
 ```
 
-CI runs `.ci/run`, which installs the Debian packages that the tests use and then calls `make test`. `signoff sim signoff/torrid_rail.toml BENCH --corner tt` runs one bench at one corner.
+CI runs `.ci/run`, which installs the Debian packages that the tests use and then calls `make test`. `signoff sim signoff/torrid_rail.toml BENCH --corner tt` runs one bench at one corner. `make crossings` runs the shortest bench of each block at the corner crossings outside CI (`crossings/torrid_rail_crossings.toml`, about 5 minutes).
 
 The benches are plain ngspice decks in `benches/`. The measurement code in them is checked by `tests/test_measurements.py`, which runs each deck around stand-in circuits with known answers from `tests/cases/`.
 
@@ -97,4 +97,5 @@ The benches are plain ngspice decks in `benches/`. The measurement code in them 
 
 - `doc/design_review.rst`: the faults found in the plan before design, with the fix and the bench that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/crossings.rst`: the shortest bench of each block at the corner crossings, run outside CI.
 - `signoff/pending`: every row, block and planted fault that is not met or not built yet, with its reason.
