@@ -1,0 +1,171 @@
+Corner crossings
+================
+
+The sign-off corners pair slow transistors with a cold, low supply and fast
+transistors with a hot, high supply, and move the passives with the
+transistors. The specification's ranges also allow the crossings below, so the
+shortest bench of each block is run once at each of them, outside CI. Every
+row holds the same limit as in the sign-off configuration.
+
+Run them with::
+
+   make crossings
+
+This calls ``signoff run crossings/torrid_rail_crossings.toml``, which takes
+about 5 minutes of one core and leaves its tables in
+``build/signoff/torrid_rail_crossings/spec/``.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - Passives and HBT
+     - VIN
+     - Temperature
+     - VDD12
+   * - ``ss_cold_high``
+     - ss
+     - wcs
+     - 3.6 V
+     - -40 C
+     - 1.32 V
+   * - ``ff_hot_low``
+     - ff
+     - bcs
+     - 3.0 V
+     - 125 C
+     - 1.08 V
+   * - ``ss_bcs``
+     - ss
+     - bcs
+     - 3.0 V
+     - -40 C
+     - 1.08 V
+   * - ``ff_wcs``
+     - ff
+     - wcs
+     - 3.6 V
+     - 125 C
+     - 1.32 V
+   * - ``sf``
+     - sf
+     - typical
+     - 3.3 V
+     - 27 C
+     - 1.2 V
+   * - ``fs``
+     - fs
+     - typical
+     - 3.3 V
+     - 27 C
+     - 1.2 V
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Row and limit
+   * - ``bias``
+     - ``biasstart``
+     - ``bias_startup``, start-up to 90% of the reference current, at most 10 us
+   * - ``ccii``
+     - ``xloop``
+     - ``xbuffer_stability``, Y-to-X follower phase margin, at least 45 degrees
+   * - ``sfbuf``, ``pass``, ``divider``
+     - ``dc``
+     - ``vout_accuracy``, \|VOUT - 1.2 V\| over VIN 3.0 to 3.6 V at 0.1 and 10 mA, at most 36 mV
+   * - ``ladder``, ``wcomp``, ``levelshift``
+     - ``wcomp``
+     - ``window_comparator``, wrong readings, none, and ``gate_voltage``, largest steady gate voltage of the test block, at most 3.3 V
+   * - ``sink``
+     - ``sink``
+     - ``sink_full_scale_low`` and ``sink_full_scale_high``, code-7 current, 8.8 to 11.2 mA
+
+Note that ``dc`` sweeps VIN over its whole range in every run, so its figure
+does not depend on the supply of the crossing. It finds its operating point
+through ngspice's transient fallback at every crossing, as it does at the
+sign-off corners.
+
+Results
+-------
+
+The figures below are from schematic simulations (no block is extracted) of
+commit a187acb, nominal devices, one run per crossing. Every row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ss_cold_high``
+     - ``ff_hot_low``
+     - ``ss_bcs``
+     - ``ff_wcs``
+     - ``sf``
+     - ``fs``
+     - Met
+   * - ``biasstart.start_us`` (us)
+     - 6.08
+     - 4.60
+     - 8.06
+     - 3.67
+     - 5.37
+     - 4.80
+     - yes
+   * - ``xloop.pm_deg`` (deg)
+     - 58.2
+     - 61.4
+     - 58.1
+     - 61.0
+     - 59.2
+     - 59.7
+     - yes
+   * - ``dc.vout_err_mv`` (mV)
+     - 1.67
+     - 8.70
+     - 1.49
+     - 7.60
+     - 0.92
+     - 0.92
+     - yes
+   * - ``wcomp.wcomp_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - yes
+   * - ``wcomp.vgs_max_v`` (V)
+     - 2.88
+     - 2.58
+     - 2.36
+     - 3.13
+     - 2.74
+     - 2.68
+     - yes
+   * - ``sink.i7_ma`` (mA)
+     - 9.17
+     - 10.87
+     - 11.17
+     - 8.94
+     - 9.97
+     - 10.00
+     - yes
+
+The sink's full scale comes closest to its limits where transistors and
+passives cross: 11.17 mA at ``ss_bcs`` (0.03 mA inside the upper limit) and
+8.94 mA at ``ff_wcs`` (0.14 mA inside the lower limit). The LSB is VREF across
+rppd, so it follows the resistor corner, while the mirror error follows the
+transistors. The bias start-up is slowest at ``ss_bcs``, where the rppd
+reference resistor is low and the slow NMOS core needs the most current.
+
+These figures must be taken again on the final design, once the class-AB
+conveyor and the drawn ``ccii`` and ``bias`` are in.
