@@ -163,9 +163,9 @@ commit a187acb, nominal devices, one run per crossing. Every row was met.
 The sink's full scale comes closest to its limits where transistors and
 passives cross: 11.17 mA at ``ss_bcs`` (0.03 mA inside the upper limit) and
 8.94 mA at ``ff_wcs`` (0.14 mA inside the lower limit). The LSB is VREF across
-rppd, so it follows the resistor corner, while the mirror error follows the
-transistors. The bias start-up is slowest at ``ss_bcs``, where the rppd
-reference resistor is low and the slow NMOS core needs the most current.
+rppd, so the full scale follows the resistor corner (bcs is the low resistance)
+and gains no margin from the transistors at these two crossings. The bias
+start-up is slowest at ``ss_bcs`` (8.06 us, against 7.3 us at slow_cold).
 
 These figures must be taken again on the final design, once the class-AB
 conveyor and the drawn ``ccii`` and ``bias`` are in.
