@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 include logic/logic.mk
 
-.PHONY: all func test unit signoff pending clean
+.PHONY: all func test unit signoff pending crossings clean
 
 all: func
 
@@ -31,6 +31,10 @@ signoff: logic
 	    signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log; \
 	    [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; exit $$status
+
+# shortest bench of each block at the corner crossings, outside CI
+crossings:
+	signoff run crossings/torrid_rail_crossings.toml -j 2
 
 pending:
 	@echo "Open items (signoff/pending):"
