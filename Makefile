@@ -1,14 +1,16 @@
 # torrid-rail build and sign-off
 
+SHELL := /bin/bash
 CONFIG := signoff/torrid_rail.toml
 BLOCKS := bias
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= /usr/bin/python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 
 include logic/logic.mk
 
-.PHONY: all func test unit layout rules signoff pending clean
+.PHONY: all func test unit layout rules signoff pending crossings clean
 
 all: func
 
@@ -31,9 +33,19 @@ layout:
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(BLOCKS:%=build/gds/%.gds)
 
+# run every configuration, keep each log, and fail if any one failed
 signoff: logic layout
-	signoff run $(CONFIG) -j $(JOBS)
-	for block in $(BLOCKS); do signoff run signoff/$$block.toml -j $(JOBS) || exit 1; done
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log; \
+	    [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
+
+# shortest bench of each block at the corner crossings, outside CI
+crossings:
+	signoff run crossings/torrid_rail_crossings.toml -j 2
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,12 +1,15 @@
 """Known-answer tests of the figures that the bench decks compute."""
 
 import math
+import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from bench_runner import run
+from bench_runner import ROOT, parse_values, run
 
 BOLTZMANN = 1.380649e-23
 OUTPUT_CAP = 99.85e-12
@@ -29,25 +32,47 @@ def known_loop(current):
         s = 2j * math.pi * f
         return (1 / r1) * rz / (1 + s * rz * cz) / (1 + s / pole) * gm / (conductance + s * load)
 
+    def phase(f):
+        return -math.degrees(math.atan(2 * math.pi * f * rz * cz) + math.atan(2 * math.pi * f / pole)
+                             + math.atan(2 * math.pi * f * load / conductance))
+
     crossover = brentq(lambda f: abs(gain(f)) - 1, 1e3, 1e9)
-    return crossover, 180 + math.degrees(np.angle(gain(crossover)))
+    inversion = brentq(lambda f: phase(f) + 180, crossover, 1e9)
+    return crossover, 180 + phase(crossover), -20 * math.log10(abs(gain(inversion)))
 
 
 def test_loop_margin_matches_hand_analysis(tmp_path):
     values, _ = figures(tmp_path, "loop", "loop_known")
     cases = {"light": 100e-6, "heavy": 10e-3, "min": 20e-6, "mid": 1e-3, "topcode": 10.1e-3, "r2high": 10e-3, "r2low": 10e-3}
     for case, current in cases.items():
-        crossover, margin = known_loop(current)
+        crossover, margin, gain_margin = known_loop(current)
+        print(f"{case}: expect {margin:.2f} deg and {gain_margin:.2f} dB")
         assert values[f"pm_{case}_deg"] == pytest.approx(margin, abs=0.5)
         assert values[f"ugf_{case}_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+        assert values[f"gm_{case}_db"] == pytest.approx(gain_margin, abs=0.2)
     assert values["vout_r2high_v"] == pytest.approx(1.04, abs=0.01)
     assert values["vout_r2low_v"] == pytest.approx(1.29, abs=0.01)
+
+
+def test_loop_phase_above_inversion_gives_no_crossing_figure(tmp_path):
+    values, _ = figures(tmp_path, "loop", "loop_single_pole")
+    for case in ("light", "heavy", "min", "mid", "topcode", "r2high", "r2low"):
+        assert values[f"pm_{case}_deg"] > 85
+        assert values[f"gm_{case}_db"] == 999
+
+
+def test_loop_past_inversion_at_crossover_fails(tmp_path):
+    values, _ = figures(tmp_path, "loop", "loop_unstable")
+    assert values["pm_heavy_deg"] < 0
+    assert values["gm_heavy_db"] == "failed"
 
 
 def test_loop_without_crossover_fails(tmp_path):
     values, _ = figures(tmp_path, "loop", "loop_flat")
     assert values["pm_light_deg"] == "failed"
     assert values["pm_heavy_deg"] == "failed"
+    assert values["gm_light_db"] == "failed"
+    assert values["gm_heavy_db"] == "failed"
 
 
 @pytest.mark.parametrize("standin, settle", [("step_up", 15.0), ("step_down", 20.0)])
@@ -115,20 +140,20 @@ def test_noise_of_a_known_resistor(tmp_path):
     assert values["vn_rms_uv"] == pytest.approx(expected, rel=0.03)
 
 
-@pytest.mark.parametrize("bench, standin, flags", [
-    ("selftest", "selftest_both_pass", {"pass_noload": 1, "pass_light": 1, "pass_flag": 1}),
-    ("selftest", "selftest_flags", {"pass_noload": 1, "pass_light": 0, "pass_flag": 0}),
-    ("selftest", "selftest_flags_swapped", {"pass_noload": 0, "pass_light": 1, "pass_flag": 0}),
-    ("selftest", "selftest_undone", {"pass_noload": 0, "pass_light": 0, "pass_flag": 0}),
-    ("selftest_pullup", "selftest_both_fail", {"fail_noload": 1, "fail_light": 1, "fail_flag": 1}),
-    ("selftest_pullup", "selftest_flags", {"fail_noload": 0, "fail_light": 1, "fail_flag": 0}),
-    ("selftest_pullup", "selftest_flags_swapped", {"fail_noload": 1, "fail_light": 0, "fail_flag": 0}),
-    ("selftest_pullup", "selftest_undone", {"fail_noload": 0, "fail_light": 0, "fail_flag": 0}),
+@pytest.mark.parametrize("bench, standin, flag", [
+    ("selftest", "selftest_passes", ("pass_flag", 1)),
+    ("selftest", "selftest_flags", ("pass_flag", 0)),
+    ("selftest", "selftest_pass_dropped", ("pass_flag", 0)),
+    ("selftest", "selftest_undone", ("pass_flag", 0)),
+    ("selftest_pullup", "selftest_flags", ("fail_flag", 1)),
+    ("selftest_pullup", "selftest_passes", ("fail_flag", 0)),
+    ("selftest_pullup", "selftest_pass_dropped", ("fail_flag", 1)),
+    ("selftest_pullup", "selftest_undone", ("fail_flag", 0)),
 ])
-def test_selftest_flags_need_every_case(tmp_path, bench, standin, flags):
-    values, _ = figures(tmp_path, bench, standin)
-    for name, flag in flags.items():
-        assert values[name] == flag
+def test_selftest_flags_read_at_the_end(tmp_path, bench, standin, flag):
+    values, _ = figures(tmp_path, bench, standin, iload=1e-4)
+    name, expected = flag
+    assert values[name] == expected
 
 
 def test_function_error_at_both_loads(tmp_path):
@@ -139,3 +164,136 @@ def test_function_error_at_both_loads(tmp_path):
 def test_output_before_code_zero_with_test_high(tmp_path):
     values, _ = figures(tmp_path, "selftest", "selftest_flags")
     assert values["vout_err_testhigh_mv"] == pytest.approx(15.0, abs=0.2)
+
+
+def gate_figures(tmp_path, standin):
+    """Run the gates deck around a stand-in, then its post script on the table it wrote."""
+    values, _ = figures(tmp_path, "gates", standin, vdd=3.6)
+    print(f"reading the gate table of {standin}")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "gate_voltage.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), timeout=60)
+    values.update(parse_values(done.stdout))
+    return values, done
+
+
+def gate_stand_in(drive):
+    """Supply and output levels of the gate stand-ins, with both cores loading the 1 Ohm supply resistor."""
+    light, heavy = 12e3, 1 / (1 / 12e3 + 1 / 121.2)
+    supply = 3.6 / (1 + 1 / (drive + light) + 1 / (drive + heavy))
+    return supply, supply * light / (drive + light), supply * heavy / (drive + heavy)
+
+
+@pytest.mark.parametrize("standin, drive", [("gates_light_source", 1e3), ("gates_heavy_drain", 2e3)])
+def test_gate_voltage_takes_the_worst_device_edge_and_load(tmp_path, standin, drive):
+    values, done = gate_figures(tmp_path, standin)
+    supply, light, heavy = gate_stand_in(drive)
+    source, drain = max(light, heavy), max(supply - light, supply - heavy)
+    assert source != pytest.approx(drain, abs=0.05)
+    assert done.returncode == 0
+    assert values["devices_checked"] == 4
+    assert values["vgs_core_max_v"] == pytest.approx(source, abs=2e-3)
+    assert values["vgd_core_max_v"] == pytest.approx(drain, abs=2e-3)
+    assert values["gate_voltage_core_v"] == pytest.approx(max(source, drain), abs=2e-3)
+
+
+def test_gate_voltage_without_devices_fails(tmp_path):
+    values, done = gate_figures(tmp_path, "gates_no_mos")
+    assert done.returncode != 0
+    assert values["gate_voltage_core_v"] == "failed"
+
+
+@pytest.mark.parametrize("table", [
+    "",
+    " PSP103VA: A simulator independent device loaded with OSDI\n     device n.xa n.xb\n        vgs 1.0 ?????????\n        vds 0.5 0.5\n",
+    " PSP103VA: A simulator independent device loaded with OSDI\n     device n.xa n.xb\n        vgs 1.0\n        vds 0.5 0.5\n",
+])
+def test_gate_voltage_of_a_garbled_table_fails(tmp_path, table):
+    (tmp_path / "gate_table.txt").write_text(table)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "gate_voltage.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), timeout=60)
+    assert done.returncode != 0
+    assert parse_values(done.stdout)["gate_voltage_core_v"] == "failed"
+
+
+def known_follower():
+    """Crossover and margin of tests/cases/xloop_known.spice, worked out by hand."""
+    inner, outer, resistance, pole = 1e-3, 0.2e-3, 1e3, 1 / (2 * math.pi * 1e3 * 15.915494e-12)
+    node = 1 / (1 / 60e3 + 1 / (60e3 + 100))
+
+    # X carries its own 1 pF and the 10 fF of the sense gate
+    def gain(f):
+        s = 2j * math.pi * f
+        return inner * resistance / (1 + s / (2 * math.pi * pole)) * outer / (1 / node + s * 1.01e-12)
+
+    crossover = brentq(lambda f: abs(gain(f)) - 1, 1e3, 1e9)
+    return crossover, 180 + math.degrees(np.angle(gain(crossover)))
+
+
+def test_follower_margin_matches_hand_analysis(tmp_path):
+    values, _ = figures(tmp_path, "xloop", "xloop_known", vdd=3.3)
+    crossover, margin = known_follower()
+    print(f"expect {crossover / 1e6:.3f} MHz and {margin:.2f} deg")
+    assert values["ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert values["pm_deg"] == pytest.approx(margin, abs=1.0)
+
+
+def test_follower_without_crossover_gives_no_margin(tmp_path):
+    values, _ = figures(tmp_path, "xloop", "xloop_flat", vdd=3.3)
+    assert not isinstance(values.get("pm_deg"), float)
+
+
+def test_bias_start_time_flag_and_currents(tmp_path):
+    values, _ = figures(tmp_path, "biasstart", "bias_known", vdd=3.3)
+    assert values["start_us"] == pytest.approx(5.8, abs=0.05)
+    assert values["bgood_us"] == pytest.approx(12.5, abs=0.05)
+    assert values["iref_ua"] == pytest.approx(5.0, abs=0.01)
+    assert values["ibias_ua"] == pytest.approx(6.6, abs=0.02)
+
+
+def test_bias_that_never_starts_gives_no_start_time(tmp_path):
+    values, _ = figures(tmp_path, "biasstart", "bias_dead", vdd=3.3)
+    assert values["start_us"] == "failed"
+    assert values["iref_ua"] < 0.01
+
+
+@pytest.mark.parametrize("standin, weights", [
+    ("sink_small_step_late", (1.5, 2.6, 5.0)),
+    ("sink_small_step_early", (1.0, 2.4, 4.4)),
+])
+def test_sink_codes_and_worst_steps(tmp_path, standin, weights):
+    values, _ = figures(tmp_path, "sink", standin, vdd=3.3, vlogic=1.2)
+    offset = 2e-3
+    codes = [offset + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in range(8)]
+    steps = [codes[code + 1] - codes[code] for code in range(7)]
+    lsb = codes[7] / 7
+    print(f"expect steps {[round(step / lsb, 4) for step in steps]} LSB")
+    assert values["i7_ma"] == pytest.approx(codes[7], rel=1e-3)
+    assert values["i1_ma"] == pytest.approx(codes[1], rel=1e-3)
+    assert values["i0_ua"] == pytest.approx(offset * 1e3, rel=0.01)
+    assert values["step_min_lsb"] == pytest.approx(min(steps) / lsb, rel=1e-3)
+    assert values["step_max_lsb"] == pytest.approx(max(steps) / lsb, rel=1e-3)
+    assert values["ivin_off_ua"] == pytest.approx(0.33, abs=0.01)
+    assert values["ivout_off_ua"] == pytest.approx(0, abs=0.01)
+    assert offset <= values["dip34_ma"] <= min(codes[3], codes[4]) + 1e-3
+
+
+def test_sink_that_sinks_nothing_gives_no_steps(tmp_path):
+    values, _ = figures(tmp_path, "sink", "sink_dead", vdd=3.3, vlogic=1.2)
+    assert values["i7_ma"] == pytest.approx(0, abs=1e-3)
+    assert not isinstance(values.get("step_min_lsb"), float)
+
+
+@pytest.mark.parametrize("standin, high, low, errors, gate", [
+    ("wcomp_known", [0, 0, 0, 0, 1], [1, 0, 0, 0, 0], 0, 2.6),
+    ("wcomp_swapped_taps", [0, 1, 1, 1, 1], [1, 1, 1, 1, 0], 6, 2.7),
+    ("wcomp_stuck", [0, 0, 0, 0, 0], [0, 0, 0, 0, 0], 2, 2.6),
+])
+def test_window_readings_errors_and_gate_voltage(tmp_path, standin, high, low, errors, gate):
+    values, _ = figures(tmp_path, "wcomp", standin, vdd=3.3, vlogic=1.2)
+    for level, hi, lo in zip((113, 116, 120, 124, 127), high, low):
+        assert values[f"hi_{level}"] == hi
+        assert values[f"lo_{level}"] == lo
+    assert values["wcomp_errors"] == errors
+    assert values["vgs_max_v"] == pytest.approx(gate, abs=2e-3)
+    assert values["vlr_off_v"] == pytest.approx(2.3, abs=2e-3)
+    assert values["vlr_on_v"] == pytest.approx(2.3, abs=2e-3)
