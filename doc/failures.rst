@@ -151,8 +151,9 @@ Co-simulation runs only once in a deck
    simulation has already run and can not be reused", and ngspice then
    reported zero co-simulator ports. Every bench that contains the sequencer
    now runs one analysis. The start-up cases follow each other in one
-   transient, the two self-tests are separated by a short reset of TEST, and
-   ``dc`` sweeps supply and load in one nested sweep.
+   transient, each self-test run holds one external load chosen by the deck
+   parameter ``iload``, and ``dc`` sweeps supply and load in one nested
+   sweep.
 
 Operating point not found with the test block present
    Gmin and source stepping failed on the whole regulator because the
