@@ -68,18 +68,28 @@ xcd sense VSS cap_cmim w=6u l=6u
 
 * hysteresis
 * about 10% more replica load while kick is high
-xmh sense kick hyst VSS sg13_hv_nmos w=1u l=1u
+* The cascode on kx takes up sense's swing, so xmh never sees VIN from gate to drain.
+xmhk sense kx hk VSS sg13_hv_nmos w=1u l=1u
+xmh hk kick hyst VSS sg13_hv_nmos w=1u l=1u
 xmhn hyst vn VSS VSS sg13_hv_nmos w=2u l=2u
 
 * kick node and release delay
 * kick follows VIN while sense is low, then 0.25 uA discharges 0.15 pF
-xmx kick sense VIN VIN sg13_hv_pmos w=1u l=1u
+* The PMOS cascode on vn stops kx near vn + VSG once kick is low, which keeps xmx's gate
+* within 3.3 V of its drain. vn is near 0 while the core is off, so kick still reaches VIN.
+* The 50 nA keeper holds kx there, because leakage alone let it fall to 0 V in a DC solution.
+xmx kx sense VIN VIN sg13_hv_pmos w=1u l=1u
+xmxk kick vn kx VIN sg13_hv_pmos w=1u l=1u
+xmxb kx vp VIN VIN sg13_hv_pmos w=0.5u l=16u
 xme kick vn VSS VSS sg13_hv_nmos w=4u l=2u
 xce kick VSS cap_cmim w=10u l=10u
 
 * flag driver
 * The pull-up is a current source, so no gate sees VIN steadily.
-xmdn BGOOD kick VSS VSS sg13_hv_nmos w=1u l=1u
+* The cascode's gate is kx, which sits at VIN while kick is high and near 1.7 to 2 V once
+* the start-up is off. A gate on vp would let BGOOD rise early, because vp is low at small VIN.
+xmdk BGOOD kx dn VSS sg13_hv_nmos w=1u l=1u
+xmdn dn kick VSS VSS sg13_hv_nmos w=1u l=1u
 xpb BGOOD vp VIN VIN sg13_hv_pmos w=8u l=8u
 
 * decoupling

@@ -99,7 +99,8 @@ came from a later reading of the plan.
        VGS below VIN.
      - ``wcomp`` figure ``vgs_max_v`` at the fast corner, and ``gates``
        figure ``gate_voltage_core_v`` for bias, ccii, sfbuf and pass (project
-       row ``gate_voltage_core``, missed, see ``signoff/pending``)
+       row ``gate_voltage_core``, met once the bias start-up and flag devices
+       were cascoded)
    * - T4
      - ``dc``, ``psrr``, ``loop`` and ``noise`` find their operating point
        only through ngspice's transient fallback, so a high-impedance node

@@ -205,9 +205,36 @@ Core gate-drain voltages above 3.3 V at 3.6 V
    whose gate sits on the start-up node near 0 V while its drain holds BGOOD
    at VIN. The start-up switch ``xmx`` and the hysteresis device ``xmh``
    carry 3.38 V between the start-up node and the comparator node. The test
-   block's own figure had only covered the comparator and shifters. The bias
-   cell needs these devices stacked or their nodes limited, which is not done
-   yet.
+   block's own figure had only covered the comparator and shifters. Each of
+   the three now has a cascode. A PMOS cascode ``xmxk`` with its gate on
+   ``vn`` sits between ``xmx`` and the start-up node, so the new node ``kx``
+   follows VIN while the start-up runs and settles near vn + VSG once it is
+   off. The NMOS cascodes ``xmdk`` (between BGOOD and ``xmdn``) and ``xmhk``
+   (between the comparator node and ``xmh``) have their gates on ``kx``.
+   With the extracted bias, ``gates`` at fast_hot reads 3.22 V, on
+   ``xexcessm`` in ``sfbuf``, and no bias device carries more than 2.67 V.
+
+Cascode gate line held only by leakage
+   Without a current of its own, ``kx`` was set by the leakage of the
+   switched-off ``xmx`` against the 1 TOhm ``rshunt``. An operating point of
+   the bias alone at slow_cold with VIN 3.6 V (schematic, plain ngspice) put
+   ``kx`` at 1 mV, and with it 3.60 V from gate to drain on ``xmdk`` and
+   3.48 V on ``xmhk``. The transient benches hid this, because ``kx`` keeps
+   its charge for milliseconds. A 0.5/16 um PMOS keeper ``xmxb`` on ``vp``
+   now feeds ``kx`` with 38 to 63 nA, which holds it at 1.65 to 2.04 V at
+   every corner. The keeper's current leaves through ``xme`` and takes about
+   a fifth of the current that discharges the start-up node, so BGOOD rises
+   0.05 to 0.14 us later in the extracted bias (``biasstart``).
+
+BGOOD rose during the ramp with the flag cascode on vp
+   The first cascode of the BGOOD pull-down had its gate on the mirror line
+   ``vp``, which sits only one VSG below VIN. At small VIN the cascode barely
+   conducted, so BGOOD rose to 1.1 V at 4 us (VIN 1.3 V) and crossed half of
+   VIN at 5.23 us at typical, while the start-up node was still high (bias
+   alone in the ``biasstart`` fixture, schematic, plain ngspice). Before the
+   cascode it crossed at 6.17 us. With the cascode's gate on ``kx``, which
+   follows VIN while the start-up runs, BGOOD stays low until the start-up
+   node falls and crosses at 6.10 us.
 
 Operating point found only by the transient fallback
    ``dc``, ``psrr``, ``loop`` and ``noise`` still reach their operating

@@ -282,13 +282,13 @@ rows = [
     ([nmos(40, 2, 4, "IBCC vnc o1"), nmos(40, 2, 4, "IBSF vnc o2"), nmos(40, 2, 4, "IBWC vnc o3"),
       nmos(20, 1, 2, "sense vnc br"), nmos(40, 4, 4, "vp vnc b2"), nmos(20, 2, 2, "vn vnc b1"),
       nmos(1, 6, 1, "vnc vnc VSS"), nmos(1, 1, 1, "vp kick vn"), nmos(1, 1, 1, "vp kick vnc"),
-      nmos(1, 1, 1, "sense kick hyst"), nmos(2, 2, 1, "hyst vn VSS"), nmos(4, 2, 1, "kick vn VSS"),
-      nmos(1, 1, 1, "BGOOD kick VSS")], "below"),
+      nmos(1, 1, 1, "sense kx hk"), nmos(1, 1, 1, "hk kick hyst"), nmos(2, 2, 1, "hyst vn VSS"),
+      nmos(4, 2, 1, "kick vn VSS"), nmos(1, 1, 1, "BGOOD kx dn"), nmos(1, 1, 1, "dn kick VSS")], "below"),
     ([pmos(**mirror_unit, nets="VIN VIN VIN"), pmos(4, 8, 1, "vnc vp VIN"), pmos(9.2, 8, 1, "sense vp VIN"),
       pmos(**mirror_unit, nets="vn vp VIN"), pmos(**mirror_unit, nets="vp vp VIN"),
       pmos(**mirror_unit, nets="vp vp VIN"), pmos(**mirror_unit, nets="vn vp VIN"),
       pmos(**mirror_unit, nets="BGOOD vp VIN"), pmos(**mirror_unit, nets="VIN VIN VIN"),
-      pmos(1, 1, 1, "kick sense VIN")], "below"),
+      pmos(1, 1, 1, "kx sense VIN"), pmos(1, 1, 1, "kick vn kx"), pmos(0.5, 16, 1, "kx vp VIN")], "below"),
 ]
 ports = ["VIN", "VSS", "IBCC", "IBSF", "IBWC", "BGOOD"]
 

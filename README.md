@@ -69,7 +69,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cell
 
 | Cell | Contents |
 |---|---|
-| `bias` | Beta-multiplier reference on rppd with a start-up that turns itself off, three 5 uA outputs and the BGOOD flag |
+| `bias` | Beta-multiplier reference on rppd with a start-up that turns itself off, three 5 uA outputs and the BGOOD flag. The start-up switch, its hysteresis device and the BGOOD pull-down are cascoded, so no gate sees more than 3.3 V at VIN 3.6 V |
 | `ccii` | Conveyor: PMOS input pair on Y and XS (the sense of X), common-gate device whose source is X and whose drain is Z, matched current sources, C_Z of 2.4 pF, and the Z clamp with a bounded release while BGOOD is low |
 | `sfbuf` | PMOS source follower to the pass gate, with a current that rises with load from the pass replica, a class-B boost on fast output dips, and the pass-gate clamp |
 | `pass` | sg13_hv_pmos pass device, 800/0.45 um, with a 1:800 replica |
@@ -97,7 +97,7 @@ A drawn block loses the estimated wire loads of its schematic and gets a configu
 
 | Figure | Specification | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Reference start-up to 90%, extracted `bias` | ≤ 10 us | 5.02 us | 7.06 us | 3.84 us |
+| Reference start-up to 90%, extracted `bias` | ≤ 10 us | 4.83 us | 6.39 us | 3.84 us |
 
 The two segments of each resistor unit add contact heads, which lower the extracted reference current by about 0.5% (5.17 uA against 5.19 uA on the schematic at typical). With the extracted bias in the whole regulator, `signoff sim signoff/torrid_rail.toml startup --corner tt` settles in 13.2 us with a peak of 1.201 V.
 
