@@ -108,7 +108,9 @@ came from a later reading of the plan.
      - medium
      - Open. Nodesets on the block ports alone do not make the operating
        point converge directly. In ``dc`` they let every mismatch sample
-       converge, which one sample at slow and cold did not.
+       converge, which one sample at slow and cold did not. No change of
+       the bias start-up that was tried makes the bias alone converge
+       directly at every corner and supply.
      - ``dc`` with 30 samples at every corner; the fallback note of
        ``signoff run``
    * - T5

@@ -248,3 +248,18 @@ Operating point found only by the transient fallback
    real. In ``dc`` the port nodesets now let mismatch sample 5 at slow and
    cold converge, where it had stopped with "timestep too small" in the
    bias core.
+
+   The bias alone was then taken through an operating point in the
+   ``biasstart`` fixture with VIN held at 3.0, 3.3 and 3.6 V at each corner
+   (nine cases, schematic, plain ngspice with the sign-off options). Before
+   its start-up devices were cascoded it needed the transient fallback in
+   one case (slow_cold, 3.3 V). The present cell needs it in five, among
+   them slow_cold and fast_hot at their own supplies. A nodeset on ``vn``
+   alone made fast_hot converge but not slow_cold. These changes were tried
+   at the three corners' own supplies: the kick switch's cascode with its
+   gate on VSS, ``vnc`` or ``hyst`` instead of ``vn``, a wider cascode, the
+   hysteresis switched off, and small PMOS injectors from VIN into ``vn``
+   and ``vnc`` with their gates on ``sense``. Each moved the failing cases between corners.
+   Only the gate on ``hyst`` converged at all three, and it still needed
+   the fallback in three of the nine cases. The bias is therefore left as
+   it is, and the regulator's operating point stays open.
