@@ -259,7 +259,7 @@ Operating point found only by the transient fallback
    at the three corners' own supplies: the kick switch's cascode with its
    gate on VSS, ``vnc`` or ``hyst`` instead of ``vn``, a wider cascode, the
    hysteresis switched off, and small PMOS injectors from VIN into ``vn``
-   and ``vnc`` with their gates on ``sense``. Each moved the failing cases between corners.
-   Only the gate on ``hyst`` converged at all three, and it still needed
-   the fallback in three of the nine cases. The bias is therefore left as
-   it is, and the regulator's operating point stays open.
+   and ``vnc`` with their gates on ``sense``. Each moved the failing cases
+   between corners. Only the gate on ``hyst`` converged at all three, and
+   it still needed the fallback in three of the nine cases. The bias is
+   therefore left as it is, and the regulator's operating point stays open.
