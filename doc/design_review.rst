@@ -99,7 +99,8 @@ came from a later reading of the plan.
        VGS below VIN.
      - ``wcomp`` figure ``vgs_max_v`` at the fast corner, and ``gates``
        figure ``gate_voltage_core_v`` for bias, ccii, sfbuf and pass (project
-       row ``gate_voltage_core``, missed, see ``signoff/pending``)
+       row ``gate_voltage_core``, met once the bias start-up and flag devices
+       were cascoded)
    * - T4
      - ``dc``, ``psrr``, ``loop`` and ``noise`` find their operating point
        only through ngspice's transient fallback, so a high-impedance node
@@ -107,7 +108,9 @@ came from a later reading of the plan.
      - medium
      - Open. Nodesets on the block ports alone do not make the operating
        point converge directly. In ``dc`` they let every mismatch sample
-       converge, which one sample at slow and cold did not.
+       converge, which one sample at slow and cold did not. No change of
+       the bias start-up that was tried makes the bias alone converge
+       directly at every corner and supply.
      - ``dc`` with 30 samples at every corner; the fallback note of
        ``signoff run``
    * - T5
