@@ -63,12 +63,18 @@ foreach k 1 2 3 4 5 6 7
   let ti = (1 - load_side)/load_side
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
-  let tph = 180/pi*cph(t)
+
+  * phase of -T, which is the phase margin at the crossover
+  * ph() wraps into -180 to 180 degrees, so a phase that has turned by more than a
+  * full circle below the crossover still reads as its margin. The wrap sits where
+  * T is positive real, far from the crossover.
+  let margin_phase = 180/pi*ph(-t)
   let ugf = -1
-  let phase = -1000
+  let margin = -1000
   meas ac ugf when tdb=0 fall=1
-  meas ac phase find tph at=ugf
-  let margin = 180 + phase
+  if ugf > 0
+    meas ac margin find margin_phase at=ugf
+  end
   let crossover = ugf/1e6
   if ugf < 0
     echo "pm_$names[$k]_deg = failed"
@@ -77,26 +83,31 @@ foreach k 1 2 3 4 5 6 7
   end
   echo "ugf_$names[$k]_mhz = $&crossover"
 
-  * gain margin where the phase first reaches -180 degrees above the crossover
-  * A phase that stays above -180 degrees up to 1 GHz prints no_crossing_db, a figure that
-  * no row can miss. The meas runs only where a crossing exists, because a failed meas
-  * keeps an old value. A phase already past -180 degrees at the crossover fails.
+  * gain margin at every crossing of the negative real axis above the crossover
+  * T is negative real where margin_phase passes zero between two points that both lie
+  * within 90 degrees of it, which skips the wrap. The largest loop gain at such a
+  * crossing sets the margin. No crossing prints no_crossing_db, a figure that no row
+  * can miss. A loop already past inversion at the crossover fails.
+  let points = length(t)
+  let last = points - 1
+  let before = last - 1
+  let p0 = margin_phase[0,$&before]
+  let p1 = margin_phase[1,$&last]
+  let g0 = tdb[0,$&before]
+  let g1 = tdb[1,$&last]
+  let f0 = real(frequency[0,$&before])
+  let near0 = abs(p0) lt 90
+  let near1 = abs(p1) lt 90
+  let crossing = (p0*p1 le 0)*near0*near1*(f0 gt ugf)*(abs(p0 - p1) gt 0)
+  let step = p0 - p1 + (1 - crossing)
+  let gain_at = g0 + (g1 - g0)*p0/step
+  let candidates = crossing*gain_at - 1000*(1 - crossing)
   let no_crossing_db = 999
-  let f180 = -1
-  let gain180 = 1000
-  if ugf > 0
-    let above = real(frequency) gt ugf
-    let phase_above = tph*above
-    if vecmin(phase_above) < -180
-      meas ac f180 when tph=-180 cross=1 from=ugf
-      meas ac gain180 find tdb at=f180
-    end
-  end
-  let gain_margin = -gain180
-  if ugf < 0 or phase <= -180
+  let gain_margin = -vecmax(candidates)
+  if ugf < 0 or margin <= 0
     echo "gm_$names[$k]_db = failed"
   else
-    if f180 < 0
+    if vecmax(crossing) < 0.5
       echo "gm_$names[$k]_db = $&no_crossing_db"
     else
       echo "gm_$names[$k]_db = $&gain_margin"

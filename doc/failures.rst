@@ -264,3 +264,15 @@ Operating point found only by the transient fallback
    between corners. Only the gate on ``hyst`` converged at all three, and
    it still needed the fallback in three of the nine cases. The bias is
    therefore left as it is, and the regulator's operating point stays open.
+
+Loop margins read through a full turn of phase
+   The ``loop`` bench took the phase margin from the continuous phase of T.
+   A conveyor build whose loop phase rose by about 300 degrees between
+   30 kHz and 2.4 MHz read 419 degrees at 0.1 mA and gave no gain margin at
+   1 mA (schematic, ``signoff sim`` of ``loop`` at tt). The margin is now
+   the phase of -T at the crossover, which wraps, and the gain margin is
+   taken at every crossing of the negative real axis above the crossover,
+   the largest loop gain there setting it. The same build then read 59
+   degrees and 7.7 dB at 0.1 mA and -8.9 dB at 1 mA. A stand-in with two
+   all-pass sections below its crossover (``tests/cases/loop_turned.spice``)
+   checks both figures.

@@ -54,6 +54,26 @@ def test_loop_margin_matches_hand_analysis(tmp_path):
     assert values["vout_r2low_v"] == pytest.approx(1.29, abs=0.01)
 
 
+def test_loop_margin_after_a_full_turn_of_phase(tmp_path):
+    values, _ = figures(tmp_path, "loop", "loop_turned")
+    r1, rz, cz, gm = 60e3, 100e3, 0.1e-12, 0.1
+    pole, allpass = 1 / (1e3 * 15.915494e-12), 1e4
+    for case, current in {"light": 100e-6, "heavy": 10e-3}.items():
+        conductance = 1 / r1 + current / 1.2
+
+        def gain(f):
+            s = 2j * math.pi * f
+            turn = ((1 - 1j * f / allpass) / (1 + 1j * f / allpass)) ** 2
+            return (1 / r1) * rz / (1 + s * rz * cz) / (1 + s / pole) * gm / (conductance + s * (10e-9 + OUTPUT_CAP)) * turn
+
+        crossover = brentq(lambda f: abs(gain(f)) - 1, 1e5, 1e9)
+        margin = math.degrees(np.angle(-gain(crossover)))
+        inversion = brentq(lambda f: np.angle(-gain(f)), crossover, 1e9)
+        print(f"{case}: expect {margin:.2f} deg and {-20 * math.log10(abs(gain(inversion))):.2f} dB")
+        assert values[f"pm_{case}_deg"] == pytest.approx(margin, abs=0.5)
+        assert values[f"gm_{case}_db"] == pytest.approx(-20 * math.log10(abs(gain(inversion))), abs=0.2)
+
+
 def test_loop_phase_above_inversion_gives_no_crossing_figure(tmp_path):
     values, _ = figures(tmp_path, "loop", "loop_single_pole")
     for case in ("light", "heavy", "min", "mid", "topcode", "r2high", "r2low"):
