@@ -43,13 +43,14 @@ let ti = -i(vprobe)/(1 - i(vprobe))
 let tv2 = ac1.tv
 let loop = (tv2*ti - 1)/(tv2 + ti + 2)
 let loop_db = db(loop)
-let loop_ph = 180/pi*cph(loop)
 
 * crossover and margin
+* The margin is the phase of -T at the crossover, which wraps into -180 to 180 degrees,
+* so a phase that turned by a full circle below the crossover still reads right.
+let margin_phase = 180/pi*ph(-loop)
 meas ac ugf_hz when loop_db=0 fall=1
-meas ac phase_ugf find loop_ph at=ugf_hz
+meas ac pm_deg find margin_phase at=ugf_hz
 let ugf_mhz = ugf_hz/1e6
-let pm_deg = 180 + phase_ugf
 print ugf_mhz
 print pm_deg
 .endc
