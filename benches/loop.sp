@@ -38,6 +38,12 @@ rload_v VOUT_V 0 {1.2/iload}
 xload_i VOUT_I 0 cap_cmim w=258u l=258u
 rload_i VOUT_I 0 {1.2/iload}
 
+* take every operating point from a power-up
+* Newton, gmin and source stepping can settle in a wrong state of the start-up and
+* clamp circuits (VOUT near 0.55 V at slow_cold, 10 mA), so each operating point is
+* the end of a 60 us transient with a 10 us supply ramp.
+.option noopiter gminsteps=0 srcsteps=0
+
 .control
 set num_threads=1
 save v(VOUT_V) v(PD_V) i(vinject_i)
@@ -48,6 +54,9 @@ set loads = ( 100e-6 10e-3 20e-6 1e-3 10.1e-3 10e-3 10e-3 )
 set bottoms = ( 1e-3 1e-3 1e-3 1e-3 1e-3 12e3 1e-3 )
 set shunts = ( 1e12 1e12 1e12 1e12 1e12 1e12 240e3 )
 
+* power-up operating point, 10 us ramp and 60 us in all
+optran 0 0 0 100n 60u 10u
+
 * run each case, both injections at once
 foreach k 1 2 3 4 5 6 7
   alterparam iload = $loads[$k]
@@ -57,6 +66,11 @@ foreach k 1 2 3 4 5 6 7
   op
   let level = v(VOUT_V)
   echo "vout_$names[$k]_v = $&level"
+  * print no margin for a case that is not regulated
+  set regulated = 1
+  if abs(level - 1.2) gt 0.25
+    set regulated = 0
+  end
   ac dec 40 1k 1g
   let tv = -v(PD_V)/v(VOUT_V)
   let load_side = -i(vinject_i)
@@ -76,7 +90,7 @@ foreach k 1 2 3 4 5 6 7
     meas ac margin find margin_phase at=ugf
   end
   let crossover = ugf/1e6
-  if ugf < 0
+  if ugf < 0 or $regulated eq 0
     echo "pm_$names[$k]_deg = failed"
   else
     echo "pm_$names[$k]_deg = $&margin"
@@ -104,7 +118,7 @@ foreach k 1 2 3 4 5 6 7
   let candidates = crossing*gain_at - 1000*(1 - crossing)
   let no_crossing_db = 999
   let gain_margin = -vecmax(candidates)
-  if ugf < 0 or margin <= 0
+  if ugf < 0 or margin <= 0 or $regulated eq 0
     echo "gm_$names[$k]_db = failed"
   else
     if vecmax(crossing) < 0.5

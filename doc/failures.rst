@@ -276,3 +276,14 @@ Loop margins read through a full turn of phase
    degrees and 7.7 dB at 0.1 mA and -8.9 dB at 1 mA. A stand-in with two
    all-pass sections below its crossover (``tests/cases/loop_turned.spice``)
    checks both figures.
+
+Loop bench linearised at a wrong operating point
+   With the start-up devices that keep the bias gates under 3.3 V, gmin
+   stepping settled the ``loop`` bench's 10 mA, top-code and R2 cases at
+   slow and cold with VOUT at 0.46 to 0.55 V, and the bench still printed
+   margins from that state (schematic, ``signoff sim`` of ``loop`` at
+   slow_cold). Nodesets on VOUT and FB mended only the 1 mA case. Every
+   operating point of ``loop`` is now the end of a power-up transient
+   (10 us supply ramp, 60 us in all), which put VOUT within 1 mV of 1.2 V in
+   every case at the three corners, and a case whose VOUT is more than
+   0.25 V from 1.2 V prints no margin.

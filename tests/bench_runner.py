@@ -33,12 +33,24 @@ def _inline(path, replace):
     return "\n".join(lines)
 
 
-def run(bench, standin, folder, params=None):
-    """Run benches/BENCH.sp with the cells taken from tests/cases/STANDIN.spice. Returns (values, log)."""
+POWER_UP_OPTION = ".option noopiter gminsteps=0 srcsteps=0"
+
+
+def run(bench, standin, folder, params=None, newton=False):
+    """Run benches/BENCH.sp with the cells taken from tests/cases/STANDIN.spice. Returns (values, log).
+
+    With newton, the deck's power-up operating point is replaced by ngspice's usual Newton
+    iteration. The loop stand-ins are ideal linear circuits, and one of them is unstable on
+    purpose, so a transient could not settle it.
+    """
     pdk = os.environ["PDK_ROOT"]
     cells = (CASES / f"{standin}.spice").read_text()
     body = _inline(ROOT / "benches" / f"{bench}.sp", {"../cells/torrid_rail.spice": cells, "../cells/torrid_core.spice": cells})
     body = body.split("\n", 1)[1]
+    if newton:
+        if POWER_UP_OPTION not in body:
+            raise ValueError(f"{bench} has no power-up operating point to replace")
+        body = body.replace(POWER_UP_OPTION, "")
     if "cells/torrid_" not in (ROOT / "benches" / f"{bench}.sp").read_text():
         body = cells + "\n" + body
     extra = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())

@@ -15,9 +15,9 @@ BOLTZMANN = 1.380649e-23
 OUTPUT_CAP = 99.85e-12
 
 
-def figures(tmp_path, bench, standin, **params):
+def figures(tmp_path, bench, standin, newton=False, **params):
     print(f"running {bench} around {standin}")
-    values, log = run(bench, standin, tmp_path, params)
+    values, log = run(bench, standin, tmp_path, params, newton)
     return values, log
 
 
@@ -42,7 +42,7 @@ def known_loop(current):
 
 
 def test_loop_margin_matches_hand_analysis(tmp_path):
-    values, _ = figures(tmp_path, "loop", "loop_known")
+    values, _ = figures(tmp_path, "loop", "loop_known", newton=True)
     cases = {"light": 100e-6, "heavy": 10e-3, "min": 20e-6, "mid": 1e-3, "topcode": 10.1e-3, "r2high": 10e-3, "r2low": 10e-3}
     for case, current in cases.items():
         crossover, margin, gain_margin = known_loop(current)
@@ -55,7 +55,7 @@ def test_loop_margin_matches_hand_analysis(tmp_path):
 
 
 def test_loop_margin_after_a_full_turn_of_phase(tmp_path):
-    values, _ = figures(tmp_path, "loop", "loop_turned")
+    values, _ = figures(tmp_path, "loop", "loop_turned", newton=True)
     r1, rz, cz, gm = 60e3, 100e3, 0.1e-12, 0.1
     pole, allpass = 1 / (1e3 * 15.915494e-12), 1e4
     for case, current in {"light": 100e-6, "heavy": 10e-3}.items():
@@ -75,20 +75,27 @@ def test_loop_margin_after_a_full_turn_of_phase(tmp_path):
 
 
 def test_loop_phase_above_inversion_gives_no_crossing_figure(tmp_path):
-    values, _ = figures(tmp_path, "loop", "loop_single_pole")
+    values, _ = figures(tmp_path, "loop", "loop_single_pole", newton=True)
     for case in ("light", "heavy", "min", "mid", "topcode", "r2high", "r2low"):
         assert values[f"pm_{case}_deg"] > 85
         assert values[f"gm_{case}_db"] == 999
 
 
 def test_loop_past_inversion_at_crossover_fails(tmp_path):
-    values, _ = figures(tmp_path, "loop", "loop_unstable")
+    values, _ = figures(tmp_path, "loop", "loop_unstable", newton=True)
     assert values["pm_heavy_deg"] < 0
     assert values["gm_heavy_db"] == "failed"
 
 
+def test_loop_away_from_regulation_fails(tmp_path):
+    values, _ = figures(tmp_path, "loop", "loop_low_level", newton=True)
+    assert values["vout_light_v"] == pytest.approx(0.6, abs=0.01)
+    assert values["pm_light_deg"] == "failed"
+    assert values["gm_light_db"] == "failed"
+
+
 def test_loop_without_crossover_fails(tmp_path):
-    values, _ = figures(tmp_path, "loop", "loop_flat")
+    values, _ = figures(tmp_path, "loop", "loop_flat", newton=True)
     assert values["pm_light_deg"] == "failed"
     assert values["pm_heavy_deg"] == "failed"
     assert values["gm_light_db"] == "failed"
