@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. Each finding below was worked by hand from the
 plan's own numbers. The table keeps the failing case, its severity, the fix
-that went into the design, and the bench that covers it. T4 and T5 come from
+that went into the design, and the bench that covers it. T1 to T5 come from
 the review after the first transistor build. A second set of cases (S1 to S4)
 came from a later reading of the plan.
 
@@ -101,6 +101,38 @@ came from a later reading of the plan.
        figure ``gate_voltage_core_v`` for bias, ccii, sfbuf and pass (project
        row ``gate_voltage_core``, met once the bias start-up and flag devices
        were cascoded)
+   * - T1
+     - A class-AB X stage that returns only the driven sink's excess leaves
+       the common-gate quiescent current unreturned, so a 10% drift of it
+       moves VOUT by 78 mV through R1. Copying the whole sink current costs
+       33 mV at 3 sigma.
+     - high
+     - The common-gate device takes 15 uA from a fixed sink in the same
+       rppd-degenerated NMOS bank as the 25 uA Z sink, fed from a 40 uA
+       PMOS fold source. The driven sink idles near 1 to 3 uA, and its
+       current above a matched 1 uA is copied with its drain at the X level
+       and returned into the fold node.
+     - ``dc`` with 30 mismatch samples at every corner (rows
+       ``vout_accuracy`` and ``vout_accuracy_mismatch_corners``), ``psrr``
+   * - T2
+     - The push side of the X stage can only draw what the fold node holds.
+       At start-up X must source 20 uA into the divider, and with a 9 uA Z
+       sink the fold node collapses.
+     - medium
+     - The Z sink carries 25 uA, so X sources 25 uA with X within 50 mV of
+       Y, and sinks about 4.3 times its quiescent current.
+     - ``xdrive`` at every corner (rows ``x_sink_ratio``, ``x_source`` and
+       ``z_resistance``), ``startup`` with the reference 12 us late
+   * - T3
+     - The load release from 10 to 0.1 mA in 1 us overshoots to about
+       1.44 V at every corner.
+     - high
+     - Open. Three boosts that inject a multiple of the driven sink's
+       excess into Z were tried. The class-AB law lifts the driven sink by
+       only 6 to 30% during a release, less than its spread at idle, so a
+       threshold that the release reaches is also reached at idle.
+     - ``release`` at every corner (rows ``release_peak`` and
+       ``release_settling``)
    * - T4
      - ``dc``, ``psrr``, ``loop`` and ``noise`` find their operating point
        only through ngspice's transient fallback, so a high-impedance node
@@ -110,7 +142,10 @@ came from a later reading of the plan.
        point converge directly. In ``dc`` they let every mismatch sample
        converge, which one sample at slow and cold did not. No change of
        the bias start-up that was tried makes the bias alone converge
-       directly at every corner and supply.
+       directly at every corner and supply. ``loop`` takes each operating
+       point from a power-up transient, because gmin stepping settled
+       there in a wrong state at slow and cold, and it prints no margin
+       for a case whose VOUT is not regulated.
      - ``dc`` with 30 samples at every corner; the fallback note of
        ``signoff run``
    * - T5
@@ -119,7 +154,9 @@ came from a later reading of the plan.
      - medium
      - Open. ``loop`` prints the gain margin of every load case, held at
        10 dB, and the phase margin at 20 uA is held at 40 degrees. Both
-       wait for the class-AB conveyor.
+       are missed with the class-AB conveyor, whose loop gain rises back
+       above 0 dB near 13 MHz at 1 mA (``signoff/pending`` has the
+       figures).
      - ``loop`` at every corner (project rows ``gain_margin_20u``,
        ``gain_margin_0m1``, ``gain_margin_1m``, ``gain_margin_10m`` and
        ``phase_margin_20u``)
