@@ -38,6 +38,12 @@ rload_v VOUT_V 0 {1.2/iload}
 xload_i VOUT_I 0 cap_cmim w=258u l=258u
 rload_i VOUT_I 0 {1.2/iload}
 
+* take every operating point from a power-up
+* Newton, gmin and source stepping can settle in a wrong state of the start-up and
+* clamp circuits (VOUT near 0.55 V at slow_cold, 10 mA), so each operating point is
+* the end of a 60 us transient with a 10 us supply ramp.
+.option noopiter gminsteps=0 srcsteps=0
+
 .control
 set num_threads=1
 save v(VOUT_V) v(PD_V) i(vinject_i)
@@ -48,6 +54,9 @@ set loads = ( 100e-6 10e-3 20e-6 1e-3 10.1e-3 10e-3 10e-3 )
 set bottoms = ( 1e-3 1e-3 1e-3 1e-3 1e-3 12e3 1e-3 )
 set shunts = ( 1e12 1e12 1e12 1e12 1e12 1e12 240e3 )
 
+* power-up operating point, 10 us ramp and 60 us in all
+optran 0 0 0 100n 60u 10u
+
 * run each case, both injections at once
 foreach k 1 2 3 4 5 6 7
   alterparam iload = $loads[$k]
@@ -57,25 +66,67 @@ foreach k 1 2 3 4 5 6 7
   op
   let level = v(VOUT_V)
   echo "vout_$names[$k]_v = $&level"
+  * print no margin for a case that is not regulated
+  set regulated = 1
+  if abs(level - 1.2) gt 0.25
+    set regulated = 0
+  end
   ac dec 40 1k 1g
   let tv = -v(PD_V)/v(VOUT_V)
   let load_side = -i(vinject_i)
   let ti = (1 - load_side)/load_side
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
-  let tph = 180/pi*cph(t)
+
+  * phase of -T, which is the phase margin at the crossover
+  * ph() wraps into -180 to 180 degrees, so a phase that has turned by more than a
+  * full circle below the crossover still reads as its margin. The wrap sits where
+  * T is positive real, far from the crossover.
+  let margin_phase = 180/pi*ph(-t)
   let ugf = -1
-  let phase = -1000
+  let margin = -1000
   meas ac ugf when tdb=0 fall=1
-  meas ac phase find tph at=ugf
-  let margin = 180 + phase
+  if ugf > 0
+    meas ac margin find margin_phase at=ugf
+  end
   let crossover = ugf/1e6
-  if ugf < 0
+  if ugf < 0 or $regulated eq 0
     echo "pm_$names[$k]_deg = failed"
   else
     echo "pm_$names[$k]_deg = $&margin"
   end
   echo "ugf_$names[$k]_mhz = $&crossover"
+
+  * gain margin at every crossing of the negative real axis above the crossover
+  * T is negative real where margin_phase passes zero between two points that both lie
+  * within 90 degrees of it, which skips the wrap. The largest loop gain at such a
+  * crossing sets the margin. No crossing prints no_crossing_db, a figure that no row
+  * can miss. A loop already past inversion at the crossover fails.
+  let points = length(t)
+  let last = points - 1
+  let before = last - 1
+  let p0 = margin_phase[0,$&before]
+  let p1 = margin_phase[1,$&last]
+  let g0 = tdb[0,$&before]
+  let g1 = tdb[1,$&last]
+  let f0 = real(frequency[0,$&before])
+  let near0 = abs(p0) lt 90
+  let near1 = abs(p1) lt 90
+  let crossing = (p0*p1 le 0)*near0*near1*(f0 gt ugf)*(abs(p0 - p1) gt 0)
+  let step = p0 - p1 + (1 - crossing)
+  let gain_at = g0 + (g1 - g0)*p0/step
+  let candidates = crossing*gain_at - 1000*(1 - crossing)
+  let no_crossing_db = 999
+  let gain_margin = -vecmax(candidates)
+  if ugf < 0 or margin <= 0 or $regulated eq 0
+    echo "gm_$names[$k]_db = failed"
+  else
+    if vecmax(crossing) < 0.5
+      echo "gm_$names[$k]_db = $&no_crossing_db"
+    else
+      echo "gm_$names[$k]_db = $&gain_margin"
+    end
+  end
 end
 .endc
 .end

@@ -151,8 +151,9 @@ Co-simulation runs only once in a deck
    simulation has already run and can not be reused", and ngspice then
    reported zero co-simulator ports. Every bench that contains the sequencer
    now runs one analysis. The start-up cases follow each other in one
-   transient, the two self-tests are separated by a short reset of TEST, and
-   ``dc`` sweeps supply and load in one nested sweep.
+   transient, each self-test run holds one external load chosen by the deck
+   parameter ``iload``, and ``dc`` sweeps supply and load in one nested
+   sweep.
 
 Operating point not found with the test block present
    Gmin and source stepping failed on the whole regulator because the
@@ -190,6 +191,102 @@ Off-grid vias and notches in the first bias layout
    a track pitch apart left Metal3 and Metal4 notches and a Via3 spacing
    error. Every drawn coordinate is now snapped to 5 nm, and drops of one
    net either share their x or keep a full pitch apart.
+
+Gain margin at 1 mA below 10 dB
+   The ``loop`` bench gave 5.6 dB at typical, 5.9 dB at slow and cold and
+   5.1 dB at fast and hot (schematic, ``signoff sim`` of ``loop`` at each
+   corner). At fast and hot the loop phase reaches -180 degrees at 15 MHz,
+   where the loop gain is still -5 dB. The phase margin at the same load is
+   50 to 51 degrees, so the phase margin alone hides it. No fix is in the
+   present conveyor. The class-AB conveyor sets the X loop and C_Z again.
+
+Core gate-drain voltages above 3.3 V at 3.6 V
+   The ``gates`` bench (schematic, fast_hot, VIN 3.6 V, after start-up) read
+   3.59 V from gate to drain on the bias cell's BGOOD pull-down ``xmdn``,
+   whose gate sits on the start-up node near 0 V while its drain holds BGOOD
+   at VIN. The start-up switch ``xmx`` and the hysteresis device ``xmh``
+   carry 3.38 V between the start-up node and the comparator node. The test
+   block's own figure had only covered the comparator and shifters. Each of
+   the three now has a cascode. A PMOS cascode ``xmxk`` with its gate on
+   ``vn`` sits between ``xmx`` and the start-up node, so the new node ``kx``
+   follows VIN while the start-up runs and settles near vn + VSG once it is
+   off. The NMOS cascodes ``xmdk`` (between BGOOD and ``xmdn``) and ``xmhk``
+   (between the comparator node and ``xmh``) have their gates on ``kx``.
+   With the extracted bias, ``gates`` at fast_hot reads 3.22 V, on
+   ``xexcessm`` in ``sfbuf``, and no bias device carries more than 2.67 V.
+
+Cascode gate line held only by leakage
+   Without a current of its own, ``kx`` was set by the leakage of the
+   switched-off ``xmx`` against the 1 TOhm ``rshunt``. An operating point of
+   the bias alone at slow_cold with VIN 3.6 V (schematic, plain ngspice) put
+   ``kx`` at 1 mV, and with it 3.60 V from gate to drain on ``xmdk`` and
+   3.48 V on ``xmhk``. The transient benches hid this, because ``kx`` keeps
+   its charge for milliseconds. A 0.5/16 um PMOS keeper ``xmxb`` on ``vp``
+   now feeds ``kx`` with 38 to 63 nA, which holds it at 1.65 to 2.04 V at
+   every corner. The keeper's current leaves through ``xme`` and takes about
+   a fifth of the current that discharges the start-up node, so BGOOD rises
+   0.05 to 0.14 us later in the extracted bias (``biasstart``).
+
+BGOOD rose during the ramp with the flag cascode on vp
+   The first cascode of the BGOOD pull-down had its gate on the mirror line
+   ``vp``, which sits only one VSG below VIN. At small VIN the cascode barely
+   conducted, so BGOOD rose to 1.1 V at 4 us (VIN 1.3 V) and crossed half of
+   VIN at 5.23 us at typical, while the start-up node was still high (bias
+   alone in the ``biasstart`` fixture, schematic, plain ngspice). Before the
+   cascode it crossed at 6.17 us. With the cascode's gate on ``kx``, which
+   follows VIN while the start-up runs, BGOOD stays low until the start-up
+   node falls and crosses at 6.10 us.
+
+Operating point found only by the transient fallback
+   ``dc``, ``psrr``, ``loop`` and ``noise`` still reach their operating
+   point through ngspice's transient fallback at every corner. Nodesets on
+   every block port, taken from a settled transient, did not change that.
+   Plain ngspice runs of the loop's 0.1 mA case at typical showed that the
+   operating point converges directly only when the conveyor's follower
+   output and the bias core's NMOS gate line are set as well, and both are
+   inner nets. A transient fallback alone, with gmin and source stepping
+   turned off, left VOUT at 1.221 V instead of 1.2005 V, so the concern is
+   real. In ``dc`` the port nodesets now let mismatch sample 5 at slow and
+   cold converge, where it had stopped with "timestep too small" in the
+   bias core.
+
+   The bias alone was then taken through an operating point in the
+   ``biasstart`` fixture with VIN held at 3.0, 3.3 and 3.6 V at each corner
+   (nine cases, schematic, plain ngspice with the sign-off options). Before
+   its start-up devices were cascoded it needed the transient fallback in
+   one case (slow_cold, 3.3 V). The present cell needs it in five, among
+   them slow_cold and fast_hot at their own supplies. A nodeset on ``vn``
+   alone made fast_hot converge but not slow_cold. These changes were tried
+   at the three corners' own supplies: the kick switch's cascode with its
+   gate on VSS, ``vnc`` or ``hyst`` instead of ``vn``, a wider cascode, the
+   hysteresis switched off, and small PMOS injectors from VIN into ``vn``
+   and ``vnc`` with their gates on ``sense``. Each moved the failing cases
+   between corners. Only the gate on ``hyst`` converged at all three, and
+   it still needed the fallback in three of the nine cases. The bias is
+   therefore left as it is, and the regulator's operating point stays open.
+
+Loop margins read through a full turn of phase
+   The ``loop`` bench took the phase margin from the continuous phase of T.
+   A conveyor build whose loop phase rose by about 300 degrees between
+   30 kHz and 2.4 MHz read 419 degrees at 0.1 mA and gave no gain margin at
+   1 mA (schematic, ``signoff sim`` of ``loop`` at tt). The margin is now
+   the phase of -T at the crossover, which wraps, and the gain margin is
+   taken at every crossing of the negative real axis above the crossover,
+   the largest loop gain there setting it. The same build then read 59
+   degrees and 7.7 dB at 0.1 mA and -8.9 dB at 1 mA. A stand-in with two
+   all-pass sections below its crossover (``tests/cases/loop_turned.spice``)
+   checks both figures.
+
+Loop bench linearised at a wrong operating point
+   With the start-up devices that keep the bias gates under 3.3 V, gmin
+   stepping settled the ``loop`` bench's 10 mA, top-code and R2 cases at
+   slow and cold with VOUT at 0.46 to 0.55 V, and the bench still printed
+   margins from that state (schematic, ``signoff sim`` of ``loop`` at
+   slow_cold). Nodesets on VOUT and FB mended only the 1 mA case. Every
+   operating point of ``loop`` is now the end of a power-up transient
+   (10 us supply ramp, 60 us in all), which put VOUT within 1 mV of 1.2 V in
+   every case at the three corners, and a case whose VOUT is more than
+   0.25 V from 1.2 V prints no margin.
 
 Fold node lag in the class-AB conveyor
    The first folded conveyor had a 15 uA common-gate device, an 80/2 um fold
@@ -295,3 +392,4 @@ Supply rejection lost in the drawn blocks
    same way. Tracks and spines are now ordered so that nets held to VSS and
    nets that ride on VIN are separated by the two supply tracks, which left
    5 fF between vnc and vp and gave 41.9 and 21.1 dB.
+

@@ -21,6 +21,8 @@ The error amplifier is a high-gain current conveyor (CCII∞, after *CMOS Curren
 
 A self-test runs when TEST is high: a SystemVerilog sequencer steps a switched load sink through eight codes from 0 to 10 mA and samples a clocked window comparator at each code. PASS is latched only when every sample lies between 1.14 and 1.26 V.
 
+The sequencer leaves reset two clocks after TEST and BGOOD are both high, waits 32 clocks for the output to settle, and then holds each code for 8 clocks, strobing the comparators two clocks before the end of the slot. The test ends at the first sample outside the window, with DONE high and PASS low, or after code 7. At the 2 MHz tester clock a passing part takes 48.75 us from TEST rising to DONE, and a part that fails at code 0 takes 20.5 us (both from an Icarus run of `logic/sequencer.sv`). A tester that sees no DONE within 60 us must count the part as failed.
+
 ## Results
 
 Every figure below is from the schematic, before any block was drawn, from one `signoff run signoff/torrid_rail.toml` of commit c52a488 in a clean clone. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
@@ -67,7 +69,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cell
 
 | Cell | Contents |
 |---|---|
-| `bias` | Beta-multiplier reference on rppd with a start-up that turns itself off, three 5 uA outputs and the BGOOD flag |
+| `bias` | Beta-multiplier reference on rppd with a start-up that turns itself off, three 5 uA outputs and the BGOOD flag. The start-up switch, its hysteresis device and the BGOOD pull-down are cascoded, so no gate sees more than 3.3 V at VIN 3.6 V |
 | `ccii` | Conveyor: PMOS input pair on Y and XS (the sense of X), class-AB X stage (common-gate device with its source at X over a 15 uA fixed sink, and a driven sink that idles near 1 uA under a translinear control and sinks up to 50 uA, its current returned into the fold node), folded-cascode Z output with a cascoded 25 uA NMOS sink, C_Z of 2.4 pF, and the Z clamp with a bounded release while BGOOD is low |
 | `sfbuf` | PMOS source follower to the pass gate, with a current that rises with load from the pass replica, a class-B boost on fast output dips, and the pass-gate clamp |
 | `pass` | sg13_hv_pmos pass device, 800/0.45 um, with a 1:800 replica |
@@ -95,7 +97,7 @@ A drawn block loses the estimated wire loads of its schematic and gets a configu
 
 | Figure | Specification | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Reference start-up to 90%, extracted `bias` | ≤ 10 us | 5.02 us | 7.06 us | 3.84 us |
+| Reference start-up to 90%, extracted `bias` | ≤ 10 us | 4.83 us | 6.39 us | 3.84 us |
 
 The two segments of each resistor unit add contact heads, which lower the extracted reference current by about 0.5% (5.17 uA against 5.19 uA on the schematic at typical). With the extracted bias in the whole regulator, `signoff sim signoff/torrid_rail.toml startup --corner tt` settles in 13.2 us with a peak of 1.201 V.
 
@@ -112,7 +114,7 @@ make          # build the sequencer and run the whole regulator at the typical c
 make test     # measurement and rule tests, layouts, own rule check, `signoff run` on each configuration, open items
 ```
 
-CI runs `.ci/run`, which installs the Debian packages that the tests use and then calls `make test`. `signoff sim signoff/torrid_rail.toml BENCH --corner tt` runs one bench at one corner.
+CI runs `.ci/run`, which installs the Debian packages that the tests use and then calls `make test`. `signoff sim signoff/torrid_rail.toml BENCH --corner tt` runs one bench at one corner. `make crossings` runs the shortest bench of each block at the corner crossings outside CI (`crossings/torrid_rail_crossings.toml`, about 5 minutes).
 
 The benches are plain ngspice decks in `benches/`. The measurement code in them is checked by `tests/test_measurements.py`, which runs each deck around stand-in circuits with known answers from `tests/cases/`.
 
@@ -120,4 +122,5 @@ The benches are plain ngspice decks in `benches/`. The measurement code in them 
 
 - `doc/design_review.rst`: the faults found in the plan before design, with the fix and the bench that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/crossings.rst`: the shortest bench of each block at the corner crossings, run outside CI.
 - `signoff/pending`: every row, block and planted fault that is not met or not built yet, with its reason.
