@@ -393,3 +393,19 @@ Supply rejection lost in the drawn blocks
    nets that ride on VIN are separated by the two supply tracks, which left
    5 fF between vnc and vp and gave 41.9 and 21.1 dB.
 
+
+Extracted bias at zero current in operating points at slow_cold
+   With the extracted bias, the operating points of ``dc``, ``psrr`` and
+   ``noise`` at slow_cold (``signoff sim`` of each) settled with VOUT near
+   0 V. ``dc`` read an error of 1199 mV, and ``psrr`` and ``noise`` read
+   80 dB and 0.43 uVrms, which meet their rows without a running regulator.
+   The bias alone, held at VIN = 3.0 V at slow_cold in plain ngspice with
+   the sign-off options, showed the cause: its extracted netlist settled
+   with vn at 0.40 V and almost no core current, while the schematic settled
+   at vn = 0.68 V. The start-up is off in that state, so it is a second DC
+   solution of the cell, and the netlist decides which one the solver finds.
+   Dropping the extracted capacitors, the dummies or the junction areas did
+   not change the extracted result, and splitting the schematic's resistors
+   into the drawn segments did not change the schematic's. The ``biasstart``
+   bench, which ramps VIN, starts the extracted bias correctly at all three
+   corners. Nothing in the layout mends it, and it stands open.

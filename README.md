@@ -82,24 +82,45 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cell
 
 ## Layout
 
-The bias reference is drawn by `layout/bias.py`, a KLayout script that places the kit's PCells (library SG13_dev) one at a time and draws its own wires. `make layout` runs it under `$PYTHON_EXE`, the Python that has the klayout module, and writes `build/gds/bias.gds`. A picture of the block is in `doc/bias_layout.png`, made by `layout/plot.py`.
+The bias reference and the conveyor are drawn by `layout/bias.py` and `layout/ccii.py`, two KLayout scripts that place the kit's PCells (library SG13_dev) one at a time and draw their own wires. `make layout` runs them under `$PYTHON_EXE`, the Python that has the klayout module, and writes `build/gds/bias.gds` and `build/gds/ccii.gds`. Pictures of the blocks are in `doc/bias_layout.png` and `doc/ccii_layout.png`, made by `layout/plot.py`.
 
-Each transistor is a PCell whose gate fingers are strapped above the channel, whose sources are joined below it and whose drains are lifted to a Metal2 bar. Every terminal drops on Metal4 to a Metal3 track of its net in the channel beside its row, and a Metal4 spine at the left edge joins the tracks of one net in different channels. The MIM capacitors sit inside the block's guard ring, and every N+ area lies within 20 um of a substrate tie row.
+Each transistor is a PCell whose gate fingers are strapped above the channel, whose sources are joined below it and whose drains are lifted to a Metal2 bar. Every terminal drops on Metal4 to a Metal3 track of its net in the channel beside its row, and a Metal4 spine at the left edge joins the tracks of one net in different channels. Nets that ride on VIN and nets held to VSS are kept apart, with the two supply tracks between them, because their coupling costs supply rejection. Long resistors are drawn as straight segments in series, and every N+ area lies within 20 um of a substrate tie row. Each block has its own guard ring, and its MIM capacitors sit inside it.
 
 | Block | Group | Arrangement |
 |---|---|---|
 | `bias` | K = 4 core device and its unit | One row, the four K units around the unit (B B A B B), a replica unit and a dummy at each end |
 | `bias` | Output mirrors | One row of six core-sized units, mirrored about the middle (1 2 3 3 2 1), a dummy at each end |
-| `bias` | Reference and replica resistors | One row of 2 um wide rppd units, each as two 33.85 um segments in series, reference units in the middle, replica units on both sides, a dummy at each end |
+| `bias` | Reference and replica resistors | One row of 2 um wide rppd units, each as two 33.85 um segments, reference units in the middle, replica units on both sides, a dummy at each end |
 | `bias` | PMOS mirror | One row, the two 16/8 um devices as 8/8 um units in the order A B B A, a dummy at each end |
+| `ccii` | Input pair | 30/1 um units as a common-centroid quad, A B in one row and B A in the next, a dummy at each end of both rows |
+| `ccii` | PMOS current sources | One row of 20/4 um units, the eight fold-source units on both sides of the bias diode, the pair tail and the reference unit, the two fifth-size units at the ends, a dummy at each end |
+| `ccii` | PMOS degeneration | One row of 50 kOhm rppd units (three 65 um segments each) in the order of the sources above them, the 250 kOhm resistors as five units each |
+| `ccii` | NMOS mirror bank | One row of 30/5 um units with the reference in the middle, the three fixed X sink units and five Z sink units around it, the fifth-size return unit at the end, a dummy at each end |
+| `ccii` | NMOS degeneration | One row of 40 kOhm rppd units (three 52 um segments each) in the order of the bank, with the pair loads at both ends |
+| `ccii` | Class-AB driven sink | The 50-finger driven sink beside its 51-finger return copy and their reference diode, in one row |
 
-A drawn block loses the estimated wire loads of its schematic and gets a configuration of its own. `signoff run signoff/bias.toml` runs the kit's DRC deck, LVS, capacitance extraction and the `biasstart` bench on the extracted netlist at all three corners. In `signoff/torrid_rail.toml` the block's `[[cell]]` entry makes every regulator bench simulate its extracted netlist.
+A drawn block loses the estimated wire loads of its schematic and gets a configuration of its own. `signoff run signoff/bias.toml` and `signoff run signoff/ccii.toml` run the kit's DRC deck, LVS, capacitance extraction and the block's own bench on the extracted netlist at all three corners. In `signoff/torrid_rail.toml` the blocks' `[[cell]]` entries make every regulator bench simulate their extracted netlists.
 
 | Figure | Specification | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Reference start-up to 90%, extracted `bias` | ≤ 10 us | 4.83 us | 6.39 us | 3.84 us |
+| Reference start-up to 90%, extracted `bias` | ≤ 10 us | 4.79 us | 6.11 us | 3.84 us |
+| Phase margin of the Y-to-X loop, extracted `ccii` | ≥ 45° | 61.3° | 59.9° | 63.1° |
+| PSRR at 100 kHz, 10 mA, both blocks extracted | ≥ 26 dB | 41.6 dB | not valid, see below | 39.2 dB |
+| PSRR at 1 MHz, 10 mA, both blocks extracted (stretch) | ≥ 15 dB | 20.6 dB | not valid, see below | 22.4 dB |
 
-The two segments of each resistor unit add contact heads, which lower the extracted reference current by about 0.5% (5.17 uA against 5.19 uA on the schematic at typical). With the extracted bias in the whole regulator, `signoff sim signoff/torrid_rail.toml startup --corner tt` settles in 13.2 us with a peak of 1.201 V.
+With both blocks extracted, `signoff sim signoff/torrid_rail.toml loop` gives these margins (gain margins of 0.1 and 1 mA stand open in `signoff/pending`):
+
+| Load | Phase margin, tt | Phase margin, slow_cold | Gain margin, tt | Gain margin, slow_cold |
+|---|---|---|---|---|
+| 20 uA | 42.0° | 46.7° | 17.6 dB | 16.4 dB |
+| 0.1 mA | 61.8° | 63.1° | 9.9 dB | 9.3 dB |
+| 1 mA | 46.7° | 46.4° | 5.2 dB | 5.4 dB |
+| 10 mA | 77.3° | 78.6° | 13.7 dB | 14.6 dB |
+| Sink's top code | 77.6° | 78.9° | 13.7 dB | 14.6 dB |
+
+The two segments of each bias resistor unit add contact heads, which lower the extracted reference current by about 0.5% (5.17 uA against 5.19 uA on the schematic at typical).
+
+At slow_cold the operating point of the regulator with the extracted bias lands in a second DC solution of the bias cell, in which its core carries almost no current (vn near 0.4 V) and its start-up stays off. The `psrr` bench then reports 80 dB and the `noise` bench 0.43 uVrms with VOUT near 0 V, and the `dc` bench reports an error of 1.2 V, although the port nodesets of `dc` are in place. The schematic bias lands in the working state at the same corner. The `biasstart` bench, which ramps VIN, starts the extracted bias correctly at all three corners. The item stands open in `signoff/pending`.
 
 `make rules` runs `layout/rules.py` on every drawn block. It measures two of the kit's rules again in the project's own code: LU.b (every part of an N+ area outside an n-well within 20 um of a substrate tie) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It prints the number of violations of each rule for each GDS and fails on any violation or on a file that is missing or cannot be read. Its layer numbers come from the kit's layer properties (`sg13g2.lyp`).
 
