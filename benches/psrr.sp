@@ -1,23 +1,48 @@
 * supply rejection at 10 mA
 
-.param vdd=3.3 vlogic=1.2 vref=0.6
-.include fixture.inc
-.include ../cells/torrid_rail.spice
+.param vdd=3.3 vref=0.6
+.include ../cells/torrid_core.spice
 
-* supply with a 1 V AC ripple, test off
-vreference VR 0 {vref}
+* supply with a 1 V AC ripple, and the reference
+* The core is simulated without the test block, which is off while TEST is low, because
+* the co-simulated sequencer cannot follow a transient operating point.
 vsupply VSUP 0 dc {vdd} ac 1
-vtest TESTSOURCE 0 0
-vclock CLOCKSOURCE 0 0
+rsupply VSUP VIN 1
+vreference VR 0 {vref}
+rreference VR VREF 10k
+
+* regulator core, its output capacitor and 10 mA
+xdut VIN 0 VOUT VREF IBWC BGOOD torrid_core
+xoutputcap VOUT 0 cap_cmim w=258u l=258u
 rload VOUT 0 120
+
+* take the operating point from a power-up
+* Gmin stepping can settle the bias cell in its zero-current state, so the operating
+* point is the end of a 60 us transient with a 10 us supply ramp.
+.option noopiter gminsteps=0 srcsteps=0
 
 .control
 set num_threads=1
 save v(VOUT)
+optran 0 0 0 100n 60u 10u
+op
+let level = v(VOUT)
+echo "vout_v = $&level"
+
+* rejection, none for an output that is not regulated
+set regulated = 1
+if abs(level - 1.2) gt 0.1
+  set regulated = 0
+end
 ac dec 20 1k 10meg
 let rejection = -db(v(VOUT))
-meas ac psrr_100k_db find rejection at=100k
-meas ac psrr_1m_db find rejection at=1meg
-meas ac psrr_10k_db find rejection at=10k
+if $regulated eq 1
+  meas ac psrr_100k_db find rejection at=100k
+  meas ac psrr_1m_db find rejection at=1meg
+  meas ac psrr_10k_db find rejection at=10k
+else
+  echo "psrr_100k_db = failed"
+  echo "psrr_1m_db = failed"
+end
 .endc
 .end

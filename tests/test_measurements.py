@@ -137,6 +137,13 @@ def test_psrr_reads_the_right_frequencies(tmp_path):
     assert values["psrr_1m_db"] == pytest.approx(base + 10 * math.log10(1 + (1e6 / 300e3) ** 2), abs=0.05)
 
 
+def test_psrr_of_an_unregulated_output_fails(tmp_path):
+    values, _ = figures(tmp_path, "psrr", "psrr_low_level")
+    assert values["vout_v"] == pytest.approx(0.165, abs=1e-3)
+    assert values["psrr_100k_db"] == "failed"
+    assert values["psrr_1m_db"] == "failed"
+
+
 def test_ground_current_excludes_the_load(tmp_path):
     values, _ = figures(tmp_path, "iq", "iq_known")
     assert values["ignd_ua"] == pytest.approx(50.0, abs=0.5)
@@ -165,6 +172,11 @@ def test_noise_of_a_known_resistor(tmp_path):
     band = corner * (math.atan(100e3 / corner) - math.atan(10 / corner))
     expected = math.sqrt(4 * BOLTZMANN * temperature * resistance * band) * 1e6
     assert values["vn_rms_uv"] == pytest.approx(expected, rel=0.03)
+
+
+def test_noise_of_an_unregulated_output_fails(tmp_path):
+    values, _ = figures(tmp_path, "noise", "noise_low_level")
+    assert values["vn_rms_uv"] == "failed"
 
 
 @pytest.mark.parametrize("bench, standin, flag", [

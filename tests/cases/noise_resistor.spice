@@ -1,8 +1,6 @@
-* output held through 1 kOhm, which with the 120 Ohm bench load makes the only noise
+* output held at 1.2 V through 1 kOhm, which with the 120 Ohm bench load makes the only noise
 
-.subckt torrid_rail VIN VSS VOUT VREF VDD12 TEST CLK PASS DONE
-vquiet QUIET VSS 1.2
+.subckt torrid_core VIN VSS VOUT VREF IBWC BGOOD
+vquiet QUIET VSS 11.2
 rnoise QUIET VOUT 1k
-rpass PASS VSS 1meg
-rdone DONE VSS 1meg
-.ends torrid_rail
+.ends torrid_core
