@@ -368,3 +368,52 @@ Release boost on the driven sink's excess
    current between corners (1.4 to 2.9 uA). A threshold that the release
    reaches is therefore also reached at idle. The boost is not in the
    conveyor, and the peak row stays open.
+
+Loop gain back above 0 dB near 19 MHz
+   The ``loop`` bench gave gain margins of -11.3 dB at 1 mA at typical,
+   -12.6 dB at slow and cold and -8.9 dB at fast and hot, 8.1 to 9.7 dB at
+   0.1 mA, 8.3 dB at 10 mA at fast and hot, and a phase margin at 20 uA of
+   39.2 degrees at typical and 34.8 at fast and hot (schematic, ``signoff
+   sim`` of ``loop`` at each corner). A copy of the deck that wrote T out
+   showed a narrow peak of the loop gain at 1 mA, 11 to 12 dB above unity
+   near 19 MHz at typical, with the phase turning by more than 180 degrees
+   through it and a notch just below. The same feature sits near 30 MHz at
+   10 mA and near 9 MHz at 0.1 mA, where it sets the 8.7 dB margin.
+
+   These changes were tried on that copy at typical and 1 mA (schematic,
+   plain ngspice). None removed the peak.
+
+   * 1 mOhm instead of 1 Ohm in the supply, the dip boost's sense capacitor
+     cut to a fiftieth, or twice the follower's standing current: no change.
+   * The replica loop in ``sfbuf`` held still above a few MHz (1 nF or 2 pF
+     on PS): the peak fell to 4 to 6 dB, the margin stayed negative.
+   * A 20 or 50 kOhm rppd between Z and the follower gate, or a 1 pF and
+     5 kOhm snubber from PG to VIN: -9.5, -6.2 and -10.4 dB, and the 50 kOhm
+     case lost the 10 mA margin (-10.1 dB).
+   * 5 or 10 kOhm rppd in series with C_c: the peak moved to 13 and 11 MHz
+     without damping.
+   * C_Z halved to 1.2 pF: the peak spread out near 23 MHz, -2.5 dB, with
+     34.6 degrees of phase margin at 1 mA.
+   * The conveyor's follower output capacitor raised from 0.54 pF to 1, 1.5
+     and 2 pF, each with 2 pF on PS: the peak moved near 16 MHz and the
+     margin at 1 mA rose to 6.8, 15.6 and 12.6 dB (the last at fast and hot,
+     with C_c of 2.5 pF), but the phase margin at 0.1 mA fell to 51.1, 47.8
+     and 44.0 degrees, and at 20 uA to 35 to 37 degrees.
+
+   The best set was 1.5 pF on the follower output, C_c of 2.5 pF and 2 pF on
+   ISENSE. ``signoff sim`` of ``loop`` then gave every row at typical except
+   the 10 mA gain margin (8.9 dB), at slow and cold the same (9.2 dB), and
+   at fast and hot 9.7 dB at 0.1 mA, -12.9 dB at 1 mA, 8.5 dB at 10 mA and
+   37.0 degrees at 20 uA, with the 0.1 mA phase margin down to 45.2 degrees.
+   With the 2 pF on PS to VIN instead, the 1 mA figure at fast and hot was
+   6.8 dB, but the ``psrr`` bench's transient operating point at typical
+   stopped with "timestep too small", as it did with either the PS capacitor
+   or the 1.5 pF follower capacitor alone. With the PS version, undershoot,
+   load settling, start-up, release settling and the conveyor's follower
+   loop stayed within their rows at the three corners, PSRR at 100 kHz was
+   38.0 dB at slow and cold and 37.2 dB at fast and hot, and the release
+   peak was 1.42 to 1.44 V. The set is not kept, because the 1 mA margin
+   at fast and hot is worse than before and the locked 0.1 mA phase margin
+   would sit within 0.3 degrees of its limit. The peak scales with the load
+   and moves with C_Z, the follower loop and the replica loop, so the
+   follower, the pass gate and Z take part. It is not found yet.
