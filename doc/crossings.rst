@@ -98,7 +98,8 @@ Results
 -------
 
 The figures below are from schematic simulations (no block is extracted) of
-commit a187acb, nominal devices, one run per crossing. Every row was met.
+commit 447dd5c, with the class-AB conveyor, nominal devices and one run per
+crossing. Every row was met, so no block needed mending.
 
 .. list-table::
    :header-rows: 1
@@ -112,28 +113,28 @@ commit a187acb, nominal devices, one run per crossing. Every row was met.
      - ``fs``
      - Met
    * - ``biasstart.start_us`` (us)
-     - 6.08
+     - 5.67
      - 4.60
-     - 8.06
+     - 7.27
      - 3.67
-     - 5.37
-     - 4.80
+     - 5.16
+     - 4.77
      - yes
    * - ``xloop.pm_deg`` (deg)
-     - 58.2
-     - 61.4
-     - 58.1
-     - 61.0
-     - 59.2
-     - 59.7
+     - 60.7
+     - 63.6
+     - 59.9
+     - 63.9
+     - 61.7
+     - 62.0
      - yes
    * - ``dc.vout_err_mv`` (mV)
-     - 1.67
-     - 8.70
-     - 1.49
-     - 7.60
-     - 0.92
-     - 0.92
+     - 4.51
+     - 9.05
+     - 4.77
+     - 8.50
+     - 4.17
+     - 4.04
      - yes
    * - ``wcomp.wcomp_errors``
      - 0
@@ -165,7 +166,7 @@ passives cross: 11.17 mA at ``ss_bcs`` (0.03 mA inside the upper limit) and
 8.94 mA at ``ff_wcs`` (0.14 mA inside the lower limit). The LSB is VREF across
 rppd, so the full scale follows the resistor corner (bcs is the low resistance)
 and gains no margin from the transistors at these two crossings. The bias
-start-up is slowest at ``ss_bcs`` (8.06 us, against 7.3 us at slow_cold).
+start-up is slowest at ``ss_bcs`` (7.27 us, against about 6.4 us at
+slow_cold).
 
-These figures must be taken again on the final design, once the class-AB
-conveyor and the drawn ``ccii`` and ``bias`` are in.
+The crossings were not run with the drawn ``ccii`` and ``bias`` extracted.
