@@ -5,8 +5,9 @@
 * reference and start-up
 xbias VIN VSS IBCC IBSF IBWC BGOOD bias
 
-* error amplifier, X and its sense on the divider tap
-xccii VREF FB FB Z VIN VSS IBCC BGOOD ccii
+* reference filter, then the error amplifier, X and its sense on the divider tap
+xreffilter VREF YF VSS reffilter
+xccii YF FB FB Z VIN VSS IBCC BGOOD ccii
 xdivider VOUT FB VSS divider
 
 * gate buffer and pass device

@@ -463,3 +463,13 @@ Loop gain back above 0 dB near 19 MHz
    would sit within 0.3 degrees of its limit. The peak scales with the load
    and moves with C_Z, the follower loop and the replica loop, so the
    follower, the pass gate and Z take part. It is not found yet.
+
+Start-up peak above 1.32 V with the reference arriving late
+   With both blocks extracted, ``signoff sim signoff/torrid_rail.toml
+   startup --corner fast_hot`` gave a peak of 1.328 V in the case where
+   VREF rises 12 us after the supply (1.305 V on the schematic). VOUT
+   followed the 1 us reference edge at twice its slope, and the loop
+   overshot by 120 mV. A 50 kOhm and 20 pF filter (``reffilter``) now sits
+   between VREF and the conveyor's Y input. The peak is 1.216 V at fast_hot,
+   1.205 V at tt and 1.204 V at slow_cold, and the late-reference case
+   settles 18.5 us after the supply ramp starts at slow_cold, against 20 us.
