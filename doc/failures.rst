@@ -473,3 +473,11 @@ Start-up peak above 1.32 V with the reference arriving late
    between VREF and the conveyor's Y input. The peak is 1.216 V at fast_hot,
    1.205 V at tt and 1.204 V at slow_cold, and the late-reference case
    settles 18.5 us after the supply ramp starts at slow_cold, against 20 us.
+
+Slow rise with no load and TEST high at slow and cold
+   The ``selftest`` bench with no external load at slow_cold read VOUT at
+   1.053 V 22 us after the supply ramp started (``signoff run`` of
+   ``signoff/torrid_rail.toml``, both blocks extracted), against 1.203 V
+   with 0.1 mA and 1.212 V at fast_hot. The self-test still passes, because
+   code 0 is sampled near 29 us. The cause is not studied yet, and the row
+   ``function_test_high`` stands open.

@@ -65,7 +65,7 @@ While TEST is high, the digital block on VOUT must draw no more than 0.1 mA. The
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cells/torrid_rail.spice`, the regulator core `cells/torrid_core.spice` and the self-test wiring `cells/testblock.spice` only connect the blocks. The `dc` bench simulates the core alone, because the test block is off while TEST is low and the co-simulated sequencer can run only one analysis per deck.
+Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cells/torrid_rail.spice`, the regulator core `cells/torrid_core.spice` and the self-test wiring `cells/testblock.spice` only connect the blocks. The `dc`, `psrr` and `noise` benches simulate the core alone, because the test block is off while TEST is low, and the co-simulated sequencer can run only one analysis per deck and cannot follow a transient operating point.
 
 | Cell | Contents |
 |---|---|
@@ -106,22 +106,12 @@ A drawn block loses the estimated wire loads of its schematic and gets a configu
 |---|---|---|---|---|
 | Reference start-up to 90%, extracted `bias` | ≤ 10 us | 4.79 us | 6.11 us | 3.84 us |
 | Phase margin of the Y-to-X loop, extracted `ccii` | ≥ 45° | 61.3° | 59.9° | 63.1° |
-| PSRR at 100 kHz, 10 mA, both blocks extracted | ≥ 26 dB | 41.6 dB | not valid, see below | 39.2 dB |
-| PSRR at 1 MHz, 10 mA, both blocks extracted (stretch) | ≥ 15 dB | 20.6 dB | not valid, see below | 22.4 dB |
 
-With both blocks extracted, `signoff sim signoff/torrid_rail.toml loop` gives these margins (gain margins of 0.1 and 1 mA stand open in `signoff/pending`):
-
-| Load | Phase margin, tt | Phase margin, slow_cold | Gain margin, tt | Gain margin, slow_cold |
-|---|---|---|---|---|
-| 20 uA | 42.0° | 46.7° | 17.6 dB | 16.4 dB |
-| 0.1 mA | 61.8° | 63.1° | 9.9 dB | 9.3 dB |
-| 1 mA | 46.7° | 46.4° | 5.2 dB | 5.4 dB |
-| 10 mA | 77.3° | 78.6° | 13.7 dB | 14.6 dB |
-| Sink's top code | 77.6° | 78.9° | 13.7 dB | 14.6 dB |
+These figures are from `signoff run signoff/bias.toml` and `signoff run signoff/ccii.toml` on the drawn blocks. The blocks cover 20,076 um² (`bias`) and 84,630 um² (`ccii`).
 
 The two segments of each bias resistor unit add contact heads, which lower the extracted reference current by about 0.5% (5.17 uA against 5.19 uA on the schematic at typical).
 
-At slow_cold the operating point of the regulator with the extracted bias lands in a second DC solution of the bias cell, in which its core carries almost no current (vn near 0.4 V) and its start-up stays off. The `psrr` bench then reports 80 dB and the `noise` bench 0.43 uVrms with VOUT near 0 V, and the `dc` bench reports an error of 1.2 V, although the port nodesets of `dc` are in place. The schematic bias lands in the working state at the same corner. The `biasstart` bench, which ramps VIN, starts the extracted bias correctly at all three corners. The item stands open in `signoff/pending`.
+At slow_cold the DC solver finds a second state of the extracted bias cell, in which its core carries almost no current (vn near 0.4 V) and its start-up stays off. The schematic bias lands in the working state at the same corner, and the `biasstart` bench, which ramps VIN, starts the extracted bias correctly at all three corners. The `loop`, `psrr` and `noise` benches therefore take their operating point from a power-up transient of the regulator (10 us supply ramp, 60 us in all), and print no figure when VOUT is not regulated. The `dc` sweep cannot use that power-up, so its rows at slow_cold stand open in `signoff/pending`.
 
 `make rules` runs `layout/rules.py` on every drawn block. It measures two of the kit's rules again in the project's own code: LU.b (every part of an N+ area outside an n-well within 20 um of a substrate tie) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It prints the number of violations of each rule for each GDS and fails on any violation or on a file that is missing or cannot be read. Its layer numbers come from the kit's layer properties (`sg13g2.lyp`).
 
