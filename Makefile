@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 
 include logic/logic.mk
 
-.PHONY: all func test unit layout rules signoff pending crossings clean
+.PHONY: all func test unit layout rules signoff pending crossings dc-corners clean
 
 all: func
 
@@ -46,6 +46,12 @@ signoff: logic layout
 # shortest bench of each block at the corner crossings, outside CI
 crossings:
 	signoff run crossings/torrid_rail_crossings.toml -j 2
+
+# the 30 mismatch samples of dc at the two extreme corners, outside CI
+dc-corners: logic layout
+	for corner in slow_cold fast_hot; do \
+	    signoff sim $(CONFIG) dc --corner $$corner --samples 30 -j $(JOBS) --out build/signoff/dc_$$corner || exit 1; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -170,3 +170,34 @@ start-up is slowest at ``ss_bcs`` (7.27 us, against about 6.4 us at
 slow_cold).
 
 The crossings were not run with the drawn ``ccii`` and ``bias`` extracted.
+
+Mismatch at the extreme corners
+-------------------------------
+
+The locked accuracy row runs its 30 fixed-seed mismatch samples at typical
+only. The same 30 samples at ``slow_cold`` and ``fast_hot`` take about 35
+core-minutes, more than CI can hold, so they run outside CI::
+
+   make dc-corners
+
+The figures below come from the ``signoff run`` of commit ae24631 in a clean
+clone, with ``ccii`` and ``bias`` extracted, when these samples were still a
+row of the configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst ``dc.vout_err_mv`` of 30 samples
+     - Met (at most 36 mV)
+   * - ``fast_hot``
+     - 25.5 mV (sample 16)
+     - yes
+   * - ``slow_cold``
+     - 1199 mV in every sample that converged
+     - no
+
+At ``slow_cold`` the ``dc`` sweep settles the extracted bias cell in its
+zero-current state, as it does with nominal devices (row
+``vout_accuracy_corners`` in ``signoff/pending``), so these samples say
+nothing about mismatch there.

@@ -25,28 +25,28 @@ The sequencer leaves reset two clocks after TEST and BGOOD are both high, waits 
 
 ## Results
 
-Every figure below is from the schematic, before any block was drawn, from one `signoff run signoff/torrid_rail.toml` of commit c52a488 in a clean clone. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
+Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit COMMIT in a clean clone (`.ci/run`). The conveyor (`ccii`) and the bias reference (`bias`) are simulated from their extracted layouts, and every other block from its schematic. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
-| \|VOUT - 1.2 V\|, whole circuit after start-up, 0.1 and 10 mA | ≤ 36 mV | 8.7 mV | fast_hot (0.55 mV at tt) |
-| \|VOUT - 1.2 V\|, VIN 3.0 to 3.6 V, 0.1 and 10 mA, 30 mismatch samples | ≤ 36 mV | 5.9 mV | tt, sample 15 |
-| PSRR at 100 kHz, 10 mA | ≥ 26 dB | 44.8 dB | fast_hot |
-| PSRR at 1 MHz, 10 mA (stretch) | ≥ 15 dB | 32.0 dB | slow_cold |
-| Undershoot, 0.1 to 10 mA in 1 us | ≤ 180 mV | 116 mV | fast_hot |
-| Settling error from 3 us after the edge | ≤ 24 mV | 1.2 mV | slow_cold |
-| Phase margin at 0.1 mA | ≥ 45° | 52.4° | fast_hot |
-| Phase margin at 10 mA | ≥ 45° | 71.9° | fast_hot |
-| Phase margin of the conveyor's Y-to-X loop | ≥ 45° | 58.3° | slow_cold |
-| Start-up settling from a 10 us VIN ramp | ≤ 20 us | 13.7 us | slow_cold |
-| Start-up peak | ≤ 1.32 V | 1.217 V | fast_hot |
-| Reference start-up to 90% | ≤ 10 us | 7.3 us | slow_cold |
-| Ground current at 0.1 mA, TEST low | ≤ 150 uA | 104.5 uA | tt |
+| \|VOUT - 1.2 V\|, whole circuit after start-up, 0.1 and 10 mA | ≤ 36 mV | 9.1 mV | fast_hot (3.7 mV at tt) |
+| \|VOUT - 1.2 V\|, VIN 3.0 to 3.6 V, 0.1 and 10 mA, 30 mismatch samples | ≤ 36 mV | 21.1 mV | tt, sample 22 |
+| PSRR at 100 kHz, 10 mA | ≥ 26 dB | 37.1 dB | fast_hot |
+| PSRR at 1 MHz, 10 mA (stretch) | ≥ 15 dB | 21.3 dB | slow_cold |
+| Undershoot, 0.1 to 10 mA in 1 us | ≤ 180 mV | 124 mV | fast_hot |
+| Settling error from 3 us after the edge | ≤ 24 mV | 4.0 mV | slow_cold |
+| Phase margin at 0.1 mA | ≥ 45° | 55.9° | fast_hot |
+| Phase margin at 10 mA | ≥ 45° | 73.3° | fast_hot |
+| Phase margin of the conveyor's Y-to-X loop | ≥ 45° | 59.9° | slow_cold |
+| Start-up settling from a 10 us VIN ramp | ≤ 20 us | 18.5 us | slow_cold, reference 12 us late |
+| Start-up peak | ≤ 1.32 V | 1.216 V | fast_hot |
+| Reference start-up to 90% | ≤ 10 us | 6.1 us | slow_cold |
+| Ground current at 0.1 mA, TEST low | ≤ 150 uA | 117.1 uA | tt |
 | Self-test PASS on a correct regulator, no load and 0.1 mA | 1 | 1 | every corner |
 | Self-test FAIL with 10 kOhm rhigh pull-up, no load and 0.1 mA | 1 | 1 | every corner |
-| Output noise, 10 Hz to 100 kHz, from .noise (stretch) | ≤ 60 uVrms | 58.6 uVrms | fast_hot |
+| Output noise, 10 Hz to 100 kHz, from .noise (stretch) | ≤ 60 uVrms | 167 uVrms, unmet | fast_hot |
 
-The model's PSRR agreement and the sequencer's bench, reset test and flow are not built yet, and stand as open items in `signoff/pending`. The whole run took about 38 minutes on 8 cores, longer than the 30 minutes that CI aims at. Most of it is the two 200 us self-test transients at each corner.
+The same run holds the project's own rows. These are met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the 20 uA phase margin at tt and slow_cold, the 1 mA and top-code phase margins, the 20 uA and 10 mA gain margins, the load-release settling, the gate voltages of the core (3.22 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples, and the sink's full scale (9.17 to 10.89 mA). These are missed and stand in `signoff/pending` with their reasons: the load-release peak (1.471 V against 1.32 V), the gain margins at 0.1 mA (9.3 dB) and 1 mA (4.4 dB), the 20 uA phase margin at fast_hot (37.7°), the `dc` row at slow_cold (the extracted bias settles at zero current in that operating point), and VOUT at 22 us with TEST high and no load at slow_cold (147 mV). The model's PSRR agreement and the sequencer's bench, reset test and flow are not built yet. The whole run took about 29 minutes on 8 cores and `.ci/run` about 36 minutes, longer than the 30 minutes that CI aims at. Its simulations used about 227 core-minutes, more than the 150 that CI must stay within for a 2-core machine, so the `dc` mismatch samples at slow_cold and fast_hot were moved to `make dc-corners` (`doc/crossings.rst` has their figures).
 
 ## Pins
 
@@ -126,7 +126,7 @@ make          # build the sequencer and run the whole regulator at the typical c
 make test     # measurement and rule tests, layouts, own rule check, `signoff run` on each configuration, open items
 ```
 
-CI runs `.ci/run`, which installs the Debian packages that the tests use and then calls `make test`. `signoff sim signoff/torrid_rail.toml BENCH --corner tt` runs one bench at one corner. `make crossings` runs the shortest bench of each block at the corner crossings outside CI (`crossings/torrid_rail_crossings.toml`, about 5 minutes).
+CI runs `.ci/run`, which installs the Debian packages that the tests use and then calls `make test`. `signoff sim signoff/torrid_rail.toml BENCH --corner tt` runs one bench at one corner. `make crossings` runs the shortest bench of each block at the corner crossings outside CI (`crossings/torrid_rail_crossings.toml`, about 5 minutes), and `make dc-corners` the 30 `dc` mismatch samples at slow_cold and fast_hot.
 
 The benches are plain ngspice decks in `benches/`. The measurement code in them is checked by `tests/test_measurements.py`, which runs each deck around stand-in circuits with known answers from `tests/cases/`.
 
