@@ -25,7 +25,7 @@ The sequencer leaves reset two clocks after TEST and BGOOD are both high, waits 
 
 ## Results
 
-Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit COMMIT in a clean clone (`.ci/run`). The conveyor (`ccii`) and the bias reference (`bias`) are simulated from their extracted layouts, and every other block from its schematic. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
+Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit fe83689 in a clean clone (`.ci/run`). The conveyor (`ccii`) and the bias reference (`bias`) are simulated from their extracted layouts, and every other block from its schematic. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
@@ -46,7 +46,7 @@ Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit 
 | Self-test FAIL with 10 kOhm rhigh pull-up, no load and 0.1 mA | 1 | 1 | every corner |
 | Output noise, 10 Hz to 100 kHz, from .noise (stretch) | ≤ 60 uVrms | 167 uVrms, unmet | fast_hot |
 
-The same run holds the project's own rows. These are met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the 20 uA phase margin at tt and slow_cold, the 1 mA and top-code phase margins, the 20 uA and 10 mA gain margins, the load-release settling, the gate voltages of the core (3.22 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples, and the sink's full scale (9.17 to 10.89 mA). These are missed and stand in `signoff/pending` with their reasons: the load-release peak (1.471 V against 1.32 V), the gain margins at 0.1 mA (9.3 dB) and 1 mA (4.4 dB), the 20 uA phase margin at fast_hot (37.7°), the `dc` row at slow_cold (the extracted bias settles at zero current in that operating point), and VOUT at 22 us with TEST high and no load at slow_cold (147 mV). The model's PSRR agreement and the sequencer's bench, reset test and flow are not built yet. The whole run took about 29 minutes on 8 cores and `.ci/run` about 36 minutes, longer than the 30 minutes that CI aims at. Its simulations used about 227 core-minutes, more than the 150 that CI must stay within for a 2-core machine, so the `dc` mismatch samples at slow_cold and fast_hot were moved to `make dc-corners` (`doc/crossings.rst` has their figures).
+The same run holds the project's own rows. These are met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the 20 uA phase margin at tt and slow_cold, the 1 mA and top-code phase margins, the 20 uA and 10 mA gain margins, the load-release settling, the gate voltages of the core (3.22 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples, and the sink's full scale (9.17 to 10.89 mA). These are missed and stand in `signoff/pending` with their reasons: the load-release peak (1.471 V against 1.32 V), the gain margins at 0.1 mA (9.3 dB) and 1 mA (4.4 dB), the 20 uA phase margin at fast_hot (37.7°), the `dc` row at slow_cold (the extracted bias settles at zero current in that operating point), and VOUT at 22 us with TEST high and no load at slow_cold (147 mV). The model's PSRR agreement and the sequencer's bench, reset test and flow are not built yet. The spec check of that run took 23 minutes on 8 cores and `.ci/run` 25 minutes in all. Its simulations used about 177 core-minutes, more than the 150 that CI must stay within for a 2-core machine, even after the `dc` mismatch samples at slow_cold and fast_hot were moved to `make dc-corners` (`doc/crossings.rst` has their figures). Most of the rest is the self-test and pull-up transients.
 
 ## Pins
 
