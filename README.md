@@ -107,7 +107,7 @@ A drawn block loses the estimated wire loads of its schematic and gets a configu
 | Reference start-up to 90%, extracted `bias` | ≤ 10 us | 4.79 us | 6.11 us | 3.84 us |
 | Phase margin of the Y-to-X loop, extracted `ccii` | ≥ 45° | 61.3° | 59.9° | 63.1° |
 
-These figures are from `signoff run signoff/bias.toml` and `signoff run signoff/ccii.toml` on the drawn blocks. The blocks cover 20,076 um² (`bias`) and 84,630 um² (`ccii`).
+These figures are from `signoff run signoff/bias.toml` and `signoff run signoff/ccii.toml` on the extracted layouts, in the clean-clone `.ci/run` of commit fe83689. The blocks cover 20,076 um² (`bias`) and 84,630 um² (`ccii`).
 
 The two segments of each bias resistor unit add contact heads, which lower the extracted reference current by about 0.5% (5.17 uA against 5.19 uA on the schematic at typical).
 
