@@ -225,7 +225,10 @@ Cascode gate line held only by leakage
    now feeds ``kx`` with 38 to 63 nA, which holds it at 1.65 to 2.04 V at
    every corner. The keeper's current leaves through ``xme`` and takes about
    a fifth of the current that discharges the start-up node, so BGOOD rises
-   0.05 to 0.14 us later in the extracted bias (``biasstart``).
+   0.05 to 0.14 us later in the extracted bias (``biasstart``). A keeper on
+   ``vp`` is off whenever the core is, and that left the cell a state at zero
+   current, so its gate was later moved to ``vn`` (see "Extracted bias at
+   zero current in operating points at slow_cold").
 
 BGOOD rose during the ramp with the flag cascode on vp
    The first cascode of the BGOOD pull-down had its gate on the mirror line
@@ -264,6 +267,15 @@ Operating point found only by the transient fallback
    between corners. Only the gate on ``hyst`` converged at all three, and
    it still needed the fallback in three of the nine cases. The bias is
    therefore left as it is, and the regulator's operating point stays open.
+
+   With the keeper on ``vn`` (see "Extracted bias at zero current in
+   operating points at slow_cold"), the same nine cases all settle with the
+   core running. The schematic needs the fallback in four of them (tt at
+   3.3 V and slow_cold at all three supplies), and the netlist extracted by
+   ``signoff run`` of the bias configuration in three (tt at 3.6 V and
+   slow_cold at 3.3 and 3.6 V). Before the change that netlist needed it in
+   four and settled at zero current in all three slow_cold cases. ``dc``
+   at slow_cold still reaches its operating point through the fallback.
 
 Loop margins read through a full turn of phase
    The ``loop`` bench took the phase margin from the continuous phase of T.
@@ -414,6 +426,54 @@ Extracted bias at zero current in operating points at slow_cold
    at 100 kHz at slow_cold, and print no figure when VOUT is more than
    0.1 V from 1.2 V. The same power-up does not serve the ``dc`` sweep,
    whose points all read 0 V with it, so ``dc`` stands open at slow_cold.
+
+   The state was the start-up's own fault, not the extraction's. With the
+   core off, ``vnc`` (0.27 V) sat below ``vn`` (0.40 V), so every cascode
+   was off, the replica's ``xmrk`` among them. The leakage of ``xpd`` then
+   held the comparator node ``sense`` high, the start-up node ``kick`` sat at
+   0 V and BGOOD read high on a dead reference. The keeper ``xmxb``, whose
+   gate was on ``vp``, was off with the core and could not lift ``kx``.
+   Which of the two solutions the solver found was left to leakage.
+
+   The keeper's gate is now on ``vn``, at 0.5/96 um, so it sources a current
+   that does not need the core (0.22 to 0.41 uA over the nine cases below,
+   schematic). With the core off, that current lifts ``kx`` and ``kick`` and
+   the start-up injectors turn on. The kick pull-down ``xme`` grew from 4/2
+   um to 16/2 um, so it can sink about five times the keeper's current and
+   holds ``kick`` within 21 mV of VSS once the core runs. Its gate-source
+   voltage stays below 3.3 V in operation, because ``vn`` is 0.46 V or more.
+   The wider pull-down discharges ``kick`` about four times faster, so the
+   release capacitor ``xce`` grew from 10 x 10 um to 28 x 28 um to keep
+   BGOOD rising well after the reference current has settled. A 20 x 20 um
+   capacitor was tried first and cut the gap between the two at tt from
+   1.30 us to 0.89 us (schematic, plain ngspice).
+
+   The bias alone was held at VIN = 3.0, 3.3 and 3.6 V at every corner in
+   the ``biasstart`` load fixture (nine operating points, plain ngspice with
+   the sign-off options). Before the change the extracted netlist settled at
+   zero current in the three slow_cold cases (9 to 85 pA of output current).
+   Now the schematic and the extracted netlist both settle with the core
+   running in all nine cases, at 3.8 uA (slow_cold), 5.2 uA (tt) and 7.4 uA
+   (fast_hot) for each output. ``biasstart`` gave these times, in us from the
+   start of the ramp:
+
+   ========== ====================== ====================== ======================
+   Corner     Before, schematic      After, schematic       After, extracted
+   ========== ====================== ====================== ======================
+   tt         start 4.89, BGOOD 6.18 start 5.00, BGOOD 6.18 start 5.06, BGOOD 6.43
+   slow_cold  start 6.80, BGOOD 7.50 start 6.36, BGOOD 7.85 start 6.08, BGOOD 7.52
+   fast_hot   start 3.84, BGOOD 5.21 start 3.86, BGOOD 5.01 start 4.02, BGOOD 5.14
+   ========== ====================== ====================== ======================
+
+   The schematic columns are plain ngspice runs of the bench, and the
+   extracted column is ``signoff run`` of the bias configuration. The
+   keeper adds 0.2 to 0.3 uA to the cell's supply current (schematic).
+   With the extracted bias, ``dc`` at slow_cold (``signoff sim``) now reads
+   an error of 6.9 mV, and 4.7 to 24.3 mV over its 30 mismatch samples.
+   In the regulator with the extracted bias (``signoff sim``), ``gates``
+   still reads 3.22 V at fast_hot, and ``startup`` settles in 17.5 us at
+   tt, 18.5 us at slow_cold and 16.6 us at fast_hot, with a peak of 1.234 V
+   at fast_hot.
 
 Loop gain back above 0 dB near 19 MHz
    The ``loop`` bench gave gain margins of -11.3 dB at 1 mA at typical,
