@@ -7,6 +7,9 @@
 
 .control
 set num_threads=1
+* Keep the default truncation tolerance. ngspice cuts trtol to 1 for the co-simulated
+* sequencer, which takes a third more time and moves VOUT at 22 us by less than 0.1 mV.
+set xtrtol=7
 save v(VOUT) v(PASS) v(DONE)
 echo "running the 64 us self-test transient"
 tran 20n 64u
