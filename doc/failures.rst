@@ -474,10 +474,31 @@ Start-up peak above 1.32 V with the reference arriving late
    1.205 V at tt and 1.204 V at slow_cold, and the late-reference case
    settles 18.5 us after the supply ramp starts at slow_cold, against 20 us.
 
-Slow rise with no load and TEST high at slow and cold
+Output overshoot with TEST high from power-up at slow and cold
    The ``selftest`` bench with no external load at slow_cold read VOUT at
    1.053 V 22 us after the supply ramp started (``signoff run`` of
    ``signoff/torrid_rail.toml``, both blocks extracted), against 1.203 V
    with 0.1 mA and 1.212 V at fast_hot. The self-test still passes, because
-   code 0 is sampled near 29 us. The cause is not studied yet, and the row
+   code 0 is sampled near 29 us.
+
+   A copy of the deck that saved the inner nodes (plain ngspice, slow_cold,
+   no load, both blocks extracted) showed that VOUT does not rise slowly
+   but overshoots. BGOOD rises at 7.4 us and EN about 1 us later, while
+   VOUT is still 0.18 V. The sink's code and hold inverters run from VOUT,
+   so they cannot turn the bits off, and all three bit feeds reach their
+   diodes. The sink then draws its full scale (up to 10.3 mA from the
+   supply near 13 us) and holds VOUT near 0 V until 13 us, while Z winds down to
+   0.77 V. Once the pass device beats the sink, VOUT comes up, the
+   inverters turn the sink off, and VOUT peaks at 2.78 V at 13.8 us with
+   the pass gate at VIN. Only the divider and the ladder (13 uA) discharge
+   the 100 pF afterwards, so VOUT falls through 1.2 V near 21 us and
+   undershoots to 1.05 V while Z is released at the clamp's bounded rate.
+   With 0.1 mA the discharge is eight times faster, which hides the fault
+   at 22 us. The same peak would reach the digital block on VOUT.
+
+   The cause is in ``sink`` (devices ``xic0p`` to ``xic2p`` and ``xiep``),
+   not in the bench. Running those four inverters from VDD12, which is up
+   before the sequencer leaves reset, holds the bits off from power-up. In
+   the same copy with that change (the cell given a VDD12 port), VOUT read
+   1.204 V at 22 us and peaked at 1.211 V. The cell is not changed yet, so
    ``function_test_high`` stands open.
