@@ -188,6 +188,9 @@ def test_noise_of_an_unregulated_output_fails(tmp_path):
     ("selftest_pullup", "selftest_passes", ("fail_flag", 0)),
     ("selftest_pullup", "selftest_pass_dropped", ("fail_flag", 1)),
     ("selftest_pullup", "selftest_undone", ("fail_flag", 0)),
+    ("selftest_pullup", "selftest_passes_early", ("fail_flag", 0)),
+    ("selftest", "output_dead", ("pass_flag", 0)),
+    ("selftest_pullup", "output_dead", ("fail_flag", 0)),
 ])
 def test_selftest_flags_read_at_the_end(tmp_path, bench, standin, flag):
     values, _ = figures(tmp_path, bench, standin, iload=1e-4)
