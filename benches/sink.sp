@@ -26,7 +26,7 @@ xbuf0 code0 code0src vdd12 0 sg13g2_buf_1
 xbuf1 code1 code1src vdd12 0 sg13g2_buf_1
 xbuf2 code2 code2src vdd12 0 sg13g2_buf_1
 
-xsink vout code0 code1 code2 vref 0 en vin sink
+xsink vout code0 code1 code2 vref 0 en vin vdd12 sink
 
 .control
 set num_threads=1

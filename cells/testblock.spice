@@ -7,7 +7,7 @@ xladder VOUT T114 T126 VSS EN ladder
 xwcomp T114 T126 VREF CLKCN HILR LOLR VIN VSS IBWC VLR ENLR ENLRN wcomp
 
 * load sink
-xsink VOUT CODE0 CODE1 CODE2 VREF VSS EN VIN sink
+xsink VOUT CODE0 CODE1 CODE2 VREF VSS EN VIN VDD12 sink
 
 * level shifters and local rail
 xshift VIN VSS VDD12 VLR CLKC EN CLKCN ENLR ENLRN HILR LOLR BGOOD HI12 LO12 BGOOD12
