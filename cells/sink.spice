@@ -86,15 +86,16 @@ xm2c VOUT gate2 VSS VSS sg13_hv_nmos w=100u l=1u ng=50
 xm2d VOUT gate2 VSS VSS sg13_hv_nmos w=100u l=1u ng=50
 
 * code inverters
-* Run from VDD12, not VOUT. On VOUT they could not hold the bits off while VOUT was still
-* low at power-up with TEST high, so the whole sink came on and VOUT overshot to 2.78 V.
+* Run the code inverters from VDD12, because EN can rise while VOUT is still low at
+* power-up, and inverters on VOUT then cannot turn the bits off. The hold inverter stays
+* on VOUT, so the sink is held off with EN low even when VDD12 is absent.
 xic0p off0 CODE0 VDD12 VDD12 sg13_hv_pmos w=2u l=0.5u
 xic0n off0 CODE0 VSS VSS sg13_hv_nmos w=2u l=0.5u
 xic1p off1 CODE1 VDD12 VDD12 sg13_hv_pmos w=2u l=0.5u
 xic1n off1 CODE1 VSS VSS sg13_hv_nmos w=2u l=0.5u
 xic2p off2 CODE2 VDD12 VDD12 sg13_hv_pmos w=2u l=0.5u
 xic2n off2 CODE2 VSS VSS sg13_hv_nmos w=2u l=0.5u
-xiep hold EN VDD12 VDD12 sg13_hv_pmos w=2u l=0.5u
+xiep hold EN VOUT VOUT sg13_hv_pmos w=2u l=0.5u
 xien hold EN VSS VSS sg13_hv_nmos w=2u l=0.5u
 
 * bit off
