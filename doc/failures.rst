@@ -277,6 +277,22 @@ Operating point found only by the transient fallback
    four and settled at zero current in all three slow_cold cases. ``dc``
    at slow_cold still reaches its operating point through the fallback.
 
+   Three more ways were tried on the regulator core with the keeper on
+   ``vn`` (plain ngspice, the ``dc`` fixture with the extracted blocks, each
+   corner at 3.0, 3.3 and 3.6 V and both load ends). Nodesets on eleven
+   inner nets of the conveyor and the bias, taken from a settled solution
+   at slow_cold, converged directly in 9 of the 18 cases. Nodesets on all
+   405 named nets of a settled solution at tt and 3.3 V converged directly
+   in 8 of 18, and not at tt and 3.0 V, so the guess is not what fails. A
+   ``dc`` sweep of the supply from 0 V in 20 mV steps needed the fallback
+   at 18 to 32 points at tt and slow_cold (at tt all below 1.14 V), none at
+   fast_hot, even with ``itl2`` raised to 2000 (4 points left). Newton
+   from the full nodesets at tt and 3.0 V ended with NaN on every node,
+   while every block alone converges directly at 0 V. Note that the fallback itself can
+   end unsettled: with port nodesets only, the schematic at tt and 3.0 V
+   ended with VOUT at 0.099 V and BGOOD at 0.86 V. The operating point of
+   ``dc`` therefore stays open.
+
 Loop margins read through a full turn of phase
    The ``loop`` bench took the phase margin from the continuous phase of T.
    A conveyor build whose loop phase rose by about 300 degrees between
@@ -557,8 +573,13 @@ Output overshoot with TEST high from power-up at slow and cold
    at 22 us. The same peak would reach the digital block on VOUT.
 
    The cause is in ``sink`` (devices ``xic0p`` to ``xic2p`` and ``xiep``),
-   not in the bench. Running those four inverters from VDD12, which is up
-   before the sequencer leaves reset, holds the bits off from power-up. In
-   the same copy with that change (the cell given a VDD12 port), VOUT read
-   1.204 V at 22 us and peaked at 1.211 V. The cell is not changed yet, so
-   ``function_test_high`` stands open.
+   not in the bench. In the same copy with all four inverters on VDD12
+   (the cell given a VDD12 port), VOUT read 1.204 V at 22 us and peaked at
+   1.211 V. The cell now runs the three code inverters from VDD12, which is
+   up before the sequencer leaves reset, so the bits stay off from
+   power-up. The hold inverter stays on VOUT, because it must hold the sink
+   off with EN low when VDD12 is absent, and EN is high during the fault.
+   ``signoff sim`` of ``selftest`` at slow_cold (schematic) then read
+   3.4 mV with no load and 3.3 mV with 0.1 mA (PASS in both), the pull-up
+   fault still read FAIL, and ``sink`` at slow_cold kept its full scale at
+   9.17 mA.
