@@ -560,7 +560,7 @@ Output overshoot with TEST high from power-up at slow and cold
    A copy of the deck that saved the inner nodes (plain ngspice, slow_cold,
    no load, both blocks extracted) showed that VOUT does not rise slowly
    but overshoots. BGOOD rises at 7.4 us and EN about 1 us later, while
-   VOUT is still 0.18 V. The sink's code and hold inverters run from VOUT,
+   VOUT is still 0.18 V. The sink's code and hold inverters ran from VOUT,
    so they cannot turn the bits off, and all three bit feeds reach their
    diodes. The sink then draws its full scale (up to 10.3 mA from the
    supply near 13 us) and holds VOUT near 0 V until 13 us, while Z winds down to
