@@ -583,3 +583,19 @@ Output overshoot with TEST high from power-up at slow and cold
    3.4 mV with no load and 3.3 mV with 0.1 mA (PASS in both), the pull-up
    fault still read FAIL, and ``sink`` at slow_cold kept its full scale at
    9.17 mA.
+
+Supply rejection and 20 uA margin lost with the keeper on vn
+   The clean-clone ``.ci/run`` of commit e314ff7 (``ccii`` and ``bias``
+   extracted) read PSRR at 100 kHz of 29.9 dB at slow_cold, against 37.1 dB
+   in the run of fe83689, and a phase margin at 20 uA of 26.0 degrees at
+   fast_hot, against 37.7. ``signoff sim`` of ``loop`` at fast_hot and of
+   ``psrr`` at slow_cold with the bias cell and layout of cff4b5d in the
+   same tree gave 37.7 degrees and 37.4 dB, so the loss comes from the bias
+   change that removed its zero-current state. The likely path is the
+   keeper, whose 0.5/96 um gate on ``vn`` runs in strong inversion with its
+   source on VIN and couples supply ripple into the core's NMOS gate line.
+   This has not been confirmed by a separate run, and no fix is tried yet.
+   PSRR still meets its 26 dB limit. A keeper with far less gate area, or a
+   start-up whose fail-safe element is not referred to VIN, is the next
+   step.
+
