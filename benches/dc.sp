@@ -20,17 +20,19 @@ rload VOUT 0 12k
 vheavy HEAVY 0 0
 bheavy VOUT 0 i = v(VOUT)*v(HEAVY)/121.2
 
-* start from the light-load state at VIN = 3.0 V, the first point of the sweep
-* Without these, the operating point of some mismatch samples at slow_cold is not found at
-* all (sample 5 stops with "timestep too small" in the bias core). They sit on block ports only.
-.nodeset v(VOUT)=1.2 v(xdut.FB)=0.6 v(xdut.Z)=1.5 v(xdut.PG)=2.25 v(xdut.ISENSE)=0.65
-.nodeset v(xdut.IBCC)=1.7 v(xdut.IBSF)=1.9 v(BGOOD)=3.0
+* take the operating point of each load from a power-up
+* The first point of each load is the end of a 30 us transient with a 10 us supply ramp,
+* 10 us past the 20 us start-up bound, and Newton follows the sweep from there. ngspice's
+* own fallback after failed gmin and source stepping took twice the time and, at slow_cold,
+* landed in a state whose line step read 11.3 mV against 0.45 mV from a power-up.
+.option noopiter gminsteps=0 srcsteps=0
 
 .control
 set num_threads=1
 save v(VOUT)
 
 * sweep the supply over its whole range at both load ends
+optran 0 0 0 100n 30u 10u
 dc vsupply 3.0 3.6 0.3 vheavy 0 1 1
 let error = abs(v(VOUT) - 1.2)
 let light_err = 1000*vecmax(error[0,2])

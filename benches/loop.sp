@@ -41,7 +41,8 @@ rload_i VOUT_I 0 {1.2/iload}
 * take every operating point from a power-up
 * Newton, gmin and source stepping can settle in a wrong state of the start-up and
 * clamp circuits (VOUT near 0.55 V at slow_cold, 10 mA), so each operating point is
-* the end of a 60 us transient with a 10 us supply ramp.
+* the end of a 30 us transient with a 10 us supply ramp, 10 us past the
+* 20 us start-up bound.
 .option noopiter gminsteps=0 srcsteps=0
 
 .control
@@ -54,8 +55,8 @@ set loads = ( 100e-6 10e-3 20e-6 1e-3 10.1e-3 10e-3 10e-3 )
 set bottoms = ( 1e-3 1e-3 1e-3 1e-3 1e-3 12e3 1e-3 )
 set shunts = ( 1e12 1e12 1e12 1e12 1e12 1e12 240e3 )
 
-* power-up operating point, 10 us ramp and 60 us in all
-optran 0 0 0 100n 60u 10u
+* power-up operating point, 10 us ramp and 30 us in all
+optran 0 0 0 100n 30u 10u
 
 * run each case, both injections at once
 foreach k 1 2 3 4 5 6 7

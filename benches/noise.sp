@@ -18,12 +18,13 @@ rload VOUT 0 120
 
 * take the operating point from a power-up
 * Gmin stepping can settle the bias cell in its zero-current state, so the operating
-* point is the end of a 60 us transient with a 10 us supply ramp.
+* point is the end of a 30 us transient with a 10 us supply ramp, 10 us past the
+* 20 us start-up bound.
 .option noopiter gminsteps=0 srcsteps=0
 
 .control
 set num_threads=1
-optran 0 0 0 100n 60u 10u
+optran 0 0 0 100n 30u 10u
 op
 let level = v(VOUT)
 echo "vout_v = $&level"
