@@ -77,13 +77,15 @@ xmhn hyst vn VSS VSS sg13_hv_nmos w=2u l=2u
 * kick follows VIN while sense is low, then about 1 uA discharges 1.2 pF
 * The PMOS cascode on vn stops kx near vn + VSG once kick is low, which keeps xmx's gate
 * within 3.3 V of its drain. vn is near 0 while the core is off, so kick still reaches VIN.
-* The keeper's gate is on vn, not vp, so it sources 0.2 to 0.4 uA whatever the core does.
+* The keeper's gate is on vnc, not vp, so it sources 0.2 to 0.4 uA whatever the core does.
 * With the core off, that lifts kx and kick and the start-up runs. On vp it was as dead as
-* the core, and the cell had a stable state at zero current with kick at 0 V.
+* the core, and the cell had a stable state at zero current with kick at 0 V. Its 48 um2
+* of gate couples VIN into the gate line, so it sits on the cascode line vnc: on vn the
+* ripple reached every output current and cost 6 dB of rejection at 100 kHz.
 * xme sinks about 5 times the keeper's current once the core runs.
 xmx kx sense VIN VIN sg13_hv_pmos w=1u l=1u
 xmxk kick vn kx VIN sg13_hv_pmos w=1u l=1u
-xmxb kx vn VIN VIN sg13_hv_pmos w=0.5u l=96u
+xmxb kx vnc VIN VIN sg13_hv_pmos w=0.5u l=96u
 xme kick vn VSS VSS sg13_hv_nmos w=16u l=2u ng=2
 xce kick VSS cap_cmim w=28u l=28u
 

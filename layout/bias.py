@@ -35,7 +35,7 @@ rows = [
       pmos(**mirror_unit, nets="vp vp VIN"), pmos(**mirror_unit, nets="vn vp VIN"),
       pmos(**mirror_unit, nets="BGOOD vp VIN"), pmos(**mirror_unit, nets="VIN VIN VIN"),
       pmos(1, 1, 1, "kx sense VIN"), pmos(1, 1, 1, "kick vn kx")], "below", "VIN"),
-    ([pmos(0.5, 96, 1, "kx vn VIN")], None, "VIN"),
+    ([pmos(0.5, 96, 1, "kx vnc VIN")], None, "VIN"),
 ]
 ports = ["VIN", "VSS", "IBCC", "IBSF", "IBWC", "BGOOD"]
 
