@@ -90,16 +90,17 @@ Benches
      - ``sink_full_scale_low`` and ``sink_full_scale_high``, code-7 current, 8.8 to 11.2 mA
 
 Note that ``dc`` sweeps VIN over its whole range in every run, so its figure
-does not depend on the supply of the crossing. It finds its operating point
-through ngspice's transient fallback at every crossing, as it does at the
+does not depend on the supply of the crossing. It takes the first point of
+each load from a power-up transient at every crossing, as it does at the
 sign-off corners.
 
 Results
 -------
 
 The figures below are from schematic simulations (no block is extracted) of
-commit 447dd5c, with the class-AB conveyor, nominal devices and one run per
-crossing. Every row was met, so no block needed mending.
+commit b006eb2, with the class-AB conveyor, the bias keeper on ``vnc``,
+nominal devices and one run per crossing (``make crossings``, 141 s for the
+spec check on two jobs). Every row was met, so no block needed mending.
 
 .. list-table::
    :header-rows: 1
@@ -113,12 +114,12 @@ crossing. Every row was met, so no block needed mending.
      - ``fs``
      - Met
    * - ``biasstart.start_us`` (us)
-     - 5.67
-     - 4.60
-     - 7.27
-     - 3.67
-     - 5.16
-     - 4.77
+     - 5.37
+     - 4.62
+     - 6.40
+     - 3.75
+     - 5.13
+     - 4.91
      - yes
    * - ``xloop.pm_deg`` (deg)
      - 60.7
@@ -166,8 +167,9 @@ passives cross: 11.17 mA at ``ss_bcs`` (0.03 mA inside the upper limit) and
 8.94 mA at ``ff_wcs`` (0.14 mA inside the lower limit). The LSB is VREF across
 rppd, so the full scale follows the resistor corner (bcs is the low resistance)
 and gains no margin from the transistors at these two crossings. The bias
-start-up is slowest at ``ss_bcs`` (7.27 us, against about 6.4 us at
-slow_cold).
+start-up is slowest at ``ss_bcs`` (6.40 us). The other figures are the same
+as in the earlier run of commit 447dd5c, before the bias start-up change, to
+the digits shown.
 
 The crossings were not run with the drawn ``ccii`` and ``bias`` extracted.
 
@@ -175,14 +177,14 @@ Mismatch at the extreme corners
 -------------------------------
 
 The locked accuracy row runs its 30 fixed-seed mismatch samples at typical
-only. The same 30 samples at ``slow_cold`` and ``fast_hot`` take about 35
-core-minutes, more than CI can hold, so they run outside CI::
+only. The same 30 samples at ``slow_cold`` and ``fast_hot`` take about 15
+core-minutes, more than CI can hold beside the rest, so they run outside CI::
 
    make dc-corners
 
-The figures below come from the ``signoff run`` of commit ae24631 in a clean
-clone, with ``ccii`` and ``bias`` extracted, when these samples were still a
-row of the configuration.
+The figures below come from ``make dc-corners`` on commit b006eb2, with
+``ccii`` and ``bias`` extracted and the first point of each load taken from
+a power-up transient.
 
 .. list-table::
    :header-rows: 1
@@ -191,13 +193,16 @@ row of the configuration.
      - Worst ``dc.vout_err_mv`` of 30 samples
      - Met (at most 36 mV)
    * - ``fast_hot``
-     - 25.5 mV (sample 16)
+     - 17.5 mV (sample 28; 2.6 to 17.5 mV over the 30)
      - yes
    * - ``slow_cold``
-     - 1199 mV in every sample that converged
-     - no
+     - 16.5 mV (sample 1; 0.26 to 16.5 mV over the 30)
+     - yes
 
-At ``slow_cold`` the ``dc`` sweep settles the extracted bias cell in its
-zero-current state, as it does with nominal devices (row
-``vout_accuracy_corners`` in ``signoff/pending``), so these samples say
-nothing about mismatch there.
+An earlier run of these samples (commit ae24631) settled the extracted bias
+cell in its zero-current state in every sample at ``slow_cold`` and read
+25.5 mV at worst at ``fast_hot``. The bias has no zero-current state since
+its keeper change, and the power-up start of the sweep replaced ngspice's own
+fallback, which in the two cases compared had started the sweep from a
+different state (Design failures, "Operating point found only by the
+transient fallback").

@@ -142,12 +142,15 @@ came from a later reading of the plan.
        point converge directly. In ``dc`` they let every mismatch sample
        converge, which one sample at slow and cold did not. No change of
        the bias start-up that was tried makes the bias alone converge
-       directly at every corner and supply. ``loop`` takes each operating
-       point from a power-up transient, because gmin stepping settled
-       there in a wrong state at slow and cold, and it prints no margin
-       for a case whose VOUT is not regulated.
-     - ``dc`` with 30 samples at every corner; the fallback note of
-       ``signoff run``
+       directly at every corner and supply. ``loop``, ``psrr``, ``noise``
+       and ``dc`` take their operating point from a power-up transient
+       (10 us ramp, 30 us in all), because gmin stepping settled ``loop``
+       in a wrong state at slow and cold and ngspice's own fallback started
+       the ``dc`` sweep from a state with an 11 mV line step at slow and
+       cold. ``loop``, ``psrr`` and ``noise`` print no figure for a case
+       whose VOUT is not regulated.
+     - ``dc`` with 30 samples at tt in CI and at slow_cold and fast_hot in
+       ``make dc-corners``; the fallback note of ``signoff run``
    * - T5
      - The phase margin at 20 uA was 35.9 degrees at fast and hot, and the
        gain margin at 1 mA 5 to 7 dB.

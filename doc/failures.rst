@@ -293,6 +293,18 @@ Operating point found only by the transient fallback
    ended with VOUT at 0.099 V and BGOOD at 0.86 V. The operating point of
    ``dc`` therefore stays open.
 
+   ``dc`` now takes the first point of each load from a power-up transient
+   (10 us supply ramp, 30 us in all), as ``loop``, ``psrr`` and ``noise``
+   do, with gmin and source stepping off. On mismatch sample 28 at tt and
+   on the nominal devices at slow_cold (plain ngspice, the ``dc`` run
+   folders of the clean-clone run of 908a384) the power-up gave the same
+   worst error within 2.5 mV, in half the time, but a different line step:
+   1.84 against 3.71 mV at tt, and 0.45 against 11.28 mV at slow_cold. The
+   fallback after failed gmin and source stepping had started the sweep
+   from a different state, which Newton then followed. signoff still notes
+   a transient operating point for all four benches, so
+   ``operating-point-direct`` stays open.
+
 Loop margins read through a full turn of phase
    The ``loop`` bench took the phase margin from the continuous phase of T.
    A conveyor build whose loop phase rose by about 300 degrees between
@@ -590,12 +602,26 @@ Supply rejection and 20 uA margin lost with the keeper on vn
    in the run of fe83689, and a phase margin at 20 uA of 26.0 degrees at
    fast_hot, against 37.7. ``signoff sim`` of ``loop`` at fast_hot and of
    ``psrr`` at slow_cold with the bias cell and layout of cff4b5d in the
-   same tree gave 37.7 degrees and 37.4 dB, so the loss comes from the bias
-   change that removed its zero-current state. The likely path is the
-   keeper, whose 0.5/96 um gate on ``vn`` runs in strong inversion with its
-   source on VIN and couples supply ripple into the core's NMOS gate line.
-   This has not been confirmed by a separate run, and no fix is tried yet.
-   PSRR still meets its 26 dB limit. A keeper with far less gate area, or a
-   start-up whose fail-safe element is not referred to VIN, is the next
-   step.
+   same tree gave 37.7 degrees and 37.4 dB, so the loss came from the bias
+   change that removed its zero-current state.
 
+   Cause: the keeper, whose 0.5/96 um gate on ``vn`` runs in strong
+   inversion with its channel on VIN, coupled supply ripple into the core's
+   NMOS gate line and so into every output current. Confirmed with the
+   extracted netlists of the clean-clone run of 908a384, the keeper's gate
+   moved by hand (plain ngspice): PSRR at 100 kHz at slow_cold read 29.9 dB
+   with the gate on ``vn``, 36.1 dB on ``vnc`` and 36.4 dB on VSS (1 MHz:
+   11.7, 18.2 and 19.2 dB), and the 20 uA phase margin at fast_hot 26.0,
+   33.9 and 35.5 degrees, and 35.5 degrees with no keeper at all.
+
+   Fix: the keeper's gate is on the cascode line ``vnc``, which also sits
+   near 0 V while the core is off, so the start-up is unchanged, and its
+   ripple moves the output currents only through the mirrors' output
+   conductance. VSS is no choice, because the gate would then see the whole
+   of VIN. Drawn again and extracted: ``signoff run`` of the bias
+   configuration passes, ``signoff sim`` of ``psrr`` at slow_cold gives
+   37.0 dB at 100 kHz and 20.1 dB at 1 MHz, and of ``loop`` at fast_hot
+   35.6 degrees at 20 uA. The remaining 2 degrees against the bias of
+   cff4b5d are not the keeper's, since no keeper at all gives 35.5 degrees.
+   The other parts of the change, the larger kick pull-down on ``vn`` among
+   them, were not tried apart.
