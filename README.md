@@ -25,28 +25,28 @@ The sequencer leaves reset two clocks after TEST and BGOOD are both high, waits 
 
 ## Results
 
-Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit e314ff7 in a clean clone (`.ci/run`). The conveyor (`ccii`) and the bias reference (`bias`) are simulated from their extracted layouts, and every other block from its schematic. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
+Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit 0379073 in a clean clone (`.ci/run`). The conveyor (`ccii`) and the bias reference (`bias`) are simulated from their extracted layouts, and every other block from its schematic. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
 | \|VOUT - 1.2 V\|, whole circuit after start-up, 0.1 and 10 mA | ≤ 36 mV | 9.1 mV | fast_hot (3.7 mV at tt) |
-| \|VOUT - 1.2 V\|, VIN 3.0 to 3.6 V, 0.1 and 10 mA, 30 mismatch samples | ≤ 36 mV | 17.8 mV | tt, sample 1 |
-| PSRR at 100 kHz, 10 mA | ≥ 26 dB | 29.9 dB | slow_cold |
-| PSRR at 1 MHz, 10 mA (stretch) | ≥ 15 dB | 10.8 dB, unmet | tt |
-| Undershoot, 0.1 to 10 mA in 1 us | ≤ 180 mV | 123 mV | fast_hot |
+| \|VOUT - 1.2 V\|, VIN 3.0 to 3.6 V, 0.1 and 10 mA, 30 mismatch samples | ≤ 36 mV | 16.8 mV | tt, sample 1 |
+| PSRR at 100 kHz, 10 mA | ≥ 26 dB | 36.8 dB | fast_hot |
+| PSRR at 1 MHz, 10 mA (stretch) | ≥ 15 dB | 20.1 dB | tt |
+| Undershoot, 0.1 to 10 mA in 1 us | ≤ 180 mV | 124 mV | fast_hot |
 | Settling error from 3 us after the edge | ≤ 24 mV | 4.0 mV | slow_cold |
-| Phase margin at 0.1 mA | ≥ 45° | 48.4° | fast_hot |
-| Phase margin at 10 mA | ≥ 45° | 72.1° | fast_hot |
+| Phase margin at 0.1 mA | ≥ 45° | 55.3° | fast_hot |
+| Phase margin at 10 mA | ≥ 45° | 73.1° | fast_hot |
 | Phase margin of the conveyor's Y-to-X loop | ≥ 45° | 59.9° | slow_cold |
 | Start-up settling from a 10 us VIN ramp | ≤ 20 us | 18.5 us | slow_cold, reference 12 us late |
-| Start-up peak | ≤ 1.32 V | 1.234 V | fast_hot |
+| Start-up peak | ≤ 1.32 V | 1.217 V | fast_hot |
 | Reference start-up to 90% | ≤ 10 us | 6.1 us | slow_cold |
-| Ground current at 0.1 mA, TEST low | ≤ 150 uA | 117.4 uA | tt |
+| Ground current at 0.1 mA, TEST low | ≤ 150 uA | 117.3 uA | tt |
 | Self-test PASS on a correct regulator, no load and 0.1 mA | 1 | 1 | every corner |
 | Self-test FAIL with 10 kOhm rhigh pull-up, no load and 0.1 mA | 1 | 1 | every corner |
 | Output noise, 10 Hz to 100 kHz, from .noise (stretch) | ≤ 60 uVrms | 167 uVrms, unmet | fast_hot |
 
-The same run holds the project's own rows. These are met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the 1 mA and top-code phase margins, the 20 uA and 10 mA gain margins, the load-release settling, the `dc` sweep over supply and load (9.1 mV), VOUT with TEST high from power-up (11.9 mV), the gate voltages of the core (3.22 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples at each corner, and the sink's full scale (9.17 to 10.89 mA). These are missed and stand in `signoff/pending` with their reasons: the load-release peak (1.471 V against 1.32 V), the gain margins at 0.1 mA (9.2 dB) and 1 mA (4.3 dB), and the 20 uA phase margin (26.0° at fast_hot, 34.4° at slow_cold, against 40°). The start-up change in the bias cell (see the bias section below) lowered PSRR at 100 kHz from 37.1 to 29.9 dB and the 20 uA phase margin from 37.7 to 26.0° against the run of fe83689. The model's PSRR agreement and the sequencer's bench, reset test and flow are not built yet. `.ci/run` took 29 minutes on 8 cores and 202 core-minutes of CPU time in all, more than the 150 core-minutes that CI must stay within for a 2-core machine, although the self-test transients now take about half their former time and the `dc` mismatch samples at slow_cold and fast_hot run only in `make dc-corners` (`doc/crossings.rst` has their figures).
+The same run holds the project's own rows. These are met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the 1 mA and top-code phase margins, the 20 uA and 10 mA gain margins, the load-release settling, the `dc` sweep over supply and load (9.1 mV), VOUT with TEST high from power-up (11.9 mV), the gate voltages of the core (3.22 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples at each corner, and the sink's full scale (9.17 to 10.89 mA). These are missed and stand in `signoff/pending` with their reasons: the load-release peak (1.471 V against 1.32 V), the gain margins at 0.1 mA (9.3 dB) and 1 mA (4.4 dB), and the 20 uA phase margin (35.6° at fast_hot and 39.8° at tt, against 40°). The model's PSRR agreement and the sequencer's bench, reset test and flow are not built yet. `.ci/run` took 16.6 minutes on 8 cores and 107 core-minutes of CPU time in all, within the 30 minutes and 150 core-minutes that CI must stay within. The `dc` mismatch samples at slow_cold and fast_hot run only in `make dc-corners` (`doc/crossings.rst` has their figures: 16.5 and 17.5 mV at worst).
 
 ## Pins
 
@@ -104,14 +104,14 @@ A drawn block loses the estimated wire loads of its schematic and gets a configu
 
 | Figure | Specification | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Reference start-up to 90%, extracted `bias` | ≤ 10 us | 5.06 us | 6.08 us | 4.02 us |
+| Reference start-up to 90%, extracted `bias` | ≤ 10 us | 5.09 us | 6.13 us | 4.00 us |
 | Phase margin of the Y-to-X loop, extracted `ccii` | ≥ 45° | 61.3° | 59.9° | 63.1° |
 
-These figures are from `signoff run signoff/bias.toml` and `signoff run signoff/ccii.toml` on the extracted layouts, in the clean-clone `.ci/run` of commit e314ff7. The blocks cover 23,089 um² (`bias`) and 84,630 um² (`ccii`).
+These figures are from `signoff run signoff/bias.toml` and `signoff run signoff/ccii.toml` on the extracted layouts, in the clean-clone `.ci/run` of commit 0379073. The blocks cover 23,089 um² (`bias`) and 84,630 um² (`ccii`).
 
 The two segments of each bias resistor unit add contact heads, which lower the extracted reference current by about 0.5% (5.17 uA against 5.19 uA on the schematic at typical).
 
-The bias cell has no state at zero current. Its start-up keeper takes its gate from the core's NMOS gate line, so it lifts the start-up node whenever the core carries no current, and the start-up pull-down beats it about five times once the core runs. The keeper's gate capacitance couples VIN into that line, and the regulator lost PSRR and phase margin at 20 uA with this change (figures above); the cause has not been confirmed by a separate run. The `loop`, `psrr` and `noise` benches take their operating point from a power-up transient of the regulator (10 us supply ramp, 60 us in all) and print no figure when VOUT is not regulated. `dc` still reaches its operating point through ngspice's transient fallback, which stands open in `signoff/pending`.
+The bias cell has no state at zero current. Its start-up keeper, a long PMOS from VIN, takes its gate from the core's cascode line, which sits near 0 V whenever the core carries no current, so it lifts the start-up node then, and the start-up pull-down beats it about five times once the core runs. With its gate on the core's NMOS gate line instead, its gate capacitance coupled VIN into every output current and cost 7.5 dB of PSRR at 100 kHz and 11.7° of phase margin at 20 uA (Design failures, "Supply rejection and 20 uA margin lost with the keeper on vn"). The `dc`, `loop`, `psrr` and `noise` benches take their operating point from a power-up transient of the regulator (10 us supply ramp, 30 us in all); `loop`, `psrr` and `noise` print no figure when VOUT is not regulated. signoff notes that transient operating point, so finding it directly stands open in `signoff/pending`.
 
 `make rules` runs `layout/rules.py` on every drawn block. It measures two of the kit's rules again in the project's own code: LU.b (every part of an N+ area outside an n-well within 20 um of a substrate tie) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It prints the number of violations of each rule for each GDS and fails on any violation or on a file that is missing or cannot be read. Its layer numbers come from the kit's layer properties (`sg13g2.lyp`).
 
