@@ -111,7 +111,7 @@ These figures are from `signoff run signoff/bias.toml` and `signoff run signoff/
 
 The two segments of each bias resistor unit add contact heads, which lower the extracted reference current by about 0.5% (5.17 uA against 5.19 uA on the schematic at typical).
 
-The bias cell has no state at zero current. Its start-up keeper, a long PMOS from VIN, takes its gate from the core's cascode line, which sits near 0 V whenever the core carries no current, so it lifts the start-up node then, and the start-up pull-down beats it about five times once the core runs. With its gate on the core's NMOS gate line instead, its gate capacitance coupled VIN into every output current and cost 7.5 dB of PSRR at 100 kHz and 11.7° of phase margin at 20 uA (Design failures, "Supply rejection and 20 uA margin lost with the keeper on vn"). The `dc`, `loop`, `psrr` and `noise` benches take their operating point from a power-up transient of the regulator (10 us supply ramp, 30 us in all); `loop`, `psrr` and `noise` print no figure when VOUT is not regulated. signoff notes that transient operating point, so finding it directly stands open in `signoff/pending`.
+The bias cell has no state at zero current. Its start-up keeper, a long PMOS from VIN, takes its gate from the core's cascode line, which sits near 0 V whenever the core carries no current, so it lifts the start-up node then, and the start-up pull-down beats it about five times once the core runs. With its gate on the core's NMOS gate line instead, its gate capacitance coupled VIN into every output current. On the extracted netlists of the clean-clone run of 908a384, with only that gate moved, this cost 6.2 dB of PSRR at 100 kHz at slow_cold and 7.9° of phase margin at 20 uA at fast_hot (Design failures, "Supply rejection and 20 uA margin lost with the keeper on vn"). The `dc`, `loop`, `psrr` and `noise` benches take their operating point from a power-up transient of the regulator (10 us supply ramp, 30 us in all); `loop`, `psrr` and `noise` print no figure when VOUT is not regulated. signoff notes that transient operating point, so finding it directly stands open in `signoff/pending`.
 
 `make rules` runs `layout/rules.py` on every drawn block. It measures two of the kit's rules again in the project's own code: LU.b (every part of an N+ area outside an n-well within 20 um of a substrate tie) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It prints the number of violations of each rule for each GDS and fails on any violation or on a file that is missing or cannot be read. Its layer numbers come from the kit's layer properties (`sg13g2.lyp`).
 
