@@ -46,7 +46,7 @@ Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit 
 | Self-test FAIL with 10 kOhm rhigh pull-up, no load and 0.1 mA | 1 | 1 | every corner |
 | Output noise, 10 Hz to 100 kHz, from .noise (stretch) | ≤ 60 uVrms | 167 uVrms, unmet | fast_hot |
 
-The same run holds the project's own rows. These are met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the 1 mA and top-code phase margins, the 20 uA and 10 mA gain margins, the load-release settling, the `dc` sweep over supply and load (9.1 mV), VOUT with TEST high from power-up (11.9 mV), the gate voltages of the core (3.22 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples at each corner, and the sink's full scale (9.17 to 10.89 mA). These are missed and stand in `signoff/pending` with their reasons: the load-release peak (1.471 V against 1.32 V), the gain margins at 0.1 mA (9.3 dB) and 1 mA (4.4 dB), and the 20 uA phase margin (35.6° at fast_hot and 39.8° at tt, against 40°). The model's PSRR agreement and the sequencer's bench, reset test and flow are not built yet. `.ci/run` took 16.6 minutes on 8 cores and 107 core-minutes of CPU time in all, within the 30 minutes and 150 core-minutes that CI must stay within. The `dc` mismatch samples at slow_cold and fast_hot run only in `make dc-corners` (`doc/crossings.rst` has their figures: 16.5 and 17.5 mV at worst).
+The same run holds the project's own rows. These are met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the 1 mA and top-code phase margins, the 20 uA and 10 mA gain margins, the load-release settling, the `dc` sweep over supply and load (9.1 mV), VOUT with TEST high from power-up (11.9 mV), the gate voltages of the core (3.22 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples at each corner, and the sink's full scale (9.17 to 10.89 mA). These are missed and stand in `signoff/pending` with their reasons: the load-release peak (1.471 V against 1.32 V), the gain margins at 0.1 mA (9.3 dB) and 1 mA (4.4 dB), and the 20 uA phase margin (35.6° at fast_hot and 39.8° at tt, against 40°). The model's PSRR agreement and the sequencer's bench, reset test and flow are not built yet. `.ci/run` took 16.6 minutes on 8 cores and 107 core-minutes of CPU time in all, and a second clean-clone run of commit af3cd90 (same benches, same verdicts) 20.9 minutes and 136 core-minutes, both within the 30 minutes and 150 core-minutes that CI must stay within. The `dc` mismatch samples at slow_cold and fast_hot run only in `make dc-corners` (`doc/crossings.rst` has their figures: 16.5 and 17.5 mV at worst).
 
 ## Pins
 
