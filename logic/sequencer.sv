@@ -39,10 +39,15 @@ module sequencer (
   logic [2:0] slot_count;
   logic       in_window;
   logic       all_in_window;
+  logic       reset_n;
+
+  // Drive the reset from always_comb, which runs once at time zero, so that a TEST held low
+  // from power-up with the clock stopped still clears every flop in simulation.
+  always_comb reset_n = test;
 
   // synchronise test and bgood
-  always_ff @(posedge clk or negedge test) begin
-    if (!test) ready_sync <= 2'b00;
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) ready_sync <= 2'b00;
     else ready_sync <= {ready_sync[0], bgood};
   end
 
@@ -50,8 +55,8 @@ module sequencer (
   assign in_window = ~hi & ~lo;
 
   // sequence
-  always_ff @(posedge clk or negedge test) begin
-    if (!test) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       state         <= Idle;
       wait_count    <= '0;
       slot_count    <= '0;
