@@ -53,6 +53,21 @@ dc-corners: logic layout
 	    signoff sim $(CONFIG) dc --corner $$corner --samples 30 -j $(JOBS) --out build/signoff/dc_$$corner || exit 1; \
 	done
 
+# sequencer bench, flow and picture of the routed block
+.PHONY: logic-bench flow sequencer-layout
+
+logic-bench:
+	bash logic/bench.sh
+
+flow:
+	bash logic/flow.sh
+
+# picture of the routed block, outside CI
+sequencer-layout: flow
+	@mkdir -p build/gds
+	cp build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds build/gds/sequencer.gds
+	$(PYTHON_EXE) layout/plot.py sequencer
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
