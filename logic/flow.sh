@@ -14,11 +14,14 @@ done
 
 root=$PWD
 work=$(realpath -m "${SIGNOFF_DIR:-build/flow}")
-mkdir -p "$work"
 results=$work/results/ihp-sg13g2/sequencer/base
 reports=$work/reports/ihp-sg13g2/sequencer/base
 cores=${NUM_CORES:-2}
 [ "$cores" -le 2 ] || cores=2
+
+# Clear an earlier run, so that no figure comes from stale results.
+mkdir -p "$work"
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
 # run the stock flow from synthesis to the final GDS
 echo "running OpenROAD-flow-scripts in $work on $cores cores"
