@@ -300,8 +300,8 @@ Results
 
 These figures are from ``signoff sim signoff/torrid_rail.toml logic_bench
 --corner tt`` and ``signoff sim signoff/torrid_rail.toml logic_flow --corner
-tt`` on commit f7dfc7b. The flow and its timing took 68 s of CPU time as the
-script counts it, and the whole ``signoff sim`` run 70 s of CPU time in 58 s. The worst register-to-register setup path has far
+tt`` on commit ba57b8c. The flow and its timing took 67 s of CPU time as the
+script counts it, and the whole ``signoff sim`` run 69 s of CPU time in 57 s. The worst register-to-register setup path has far
 more slack than the recovery path of TEST, which is the worst setup slack
 printed.
 
