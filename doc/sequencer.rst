@@ -265,7 +265,9 @@ Layout
 
 The routed block is 114.6 by 114.6 um, with 2079 um² of standard cells
 (22 flip-flops). The picture is drawn by ``make sequencer-layout``, which runs
-the flow and then ``layout/plot.py`` on its ``6_final.gds``.
+the flow and then ``layout/plot.py`` on its ``6_final.gds``. The one shown here
+is from that command with the flow settings of commit e62afa7, which are those
+of the results below.
 
 Results
 -------
