@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 
 include logic/logic.mk
 
-.PHONY: all func test unit layout rules signoff pending crossings dc-corners clean
+.PHONY: all func test unit layout rules signoff pending crossings dc-corners model clean
 
 all: func
 
@@ -52,6 +52,11 @@ dc-corners: logic layout
 	for corner in slow_cold fast_hot; do \
 	    signoff sim $(CONFIG) dc --corner $$corner --samples 30 -j $(JOBS) --out build/signoff/dc_$$corner || exit 1; \
 	done
+
+# model bench at the three corners and its datasheet plots, outside CI
+model: layout
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j 1 --out build/signoff/model
+	$(PYTHON) model/plots.py build/signoff/model/spec/model doc $$(git rev-parse --short HEAD)
 
 pending:
 	@echo "Open items (signoff/pending):"
