@@ -56,13 +56,16 @@ def main(run, out, commit):
     # output noise
     data = read(run / "tt" / "noise.csv")
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.loglog(data["frequency_hz"], np.sqrt(data["transistor_v2_per_hz"]) * 1e9, lw=2, alpha=0.4,
-                label="extracted regulator (.noise)")
-    axes.loglog(data["frequency_hz"], np.sqrt(data["model_v2_per_hz"]) * 1e9, lw=1, ls="--", label="model, total")
     for name in ("conveyor", "divider", "reference", "output_stage"):
         if name in data.dtype.names:
             axes.loglog(data["frequency_hz"], np.sqrt(np.maximum(data[name], 1e-40)) * 1e9, lw=0.7,
                         label=f"model, {name.replace('_', ' ')}")
+
+    # draw the totals last, because the conveyor's share lies almost on them
+    axes.loglog(data["frequency_hz"], np.sqrt(data["transistor_v2_per_hz"]) * 1e9, color="black", lw=3,
+                alpha=0.3, label="extracted regulator (.noise)")
+    axes.loglog(data["frequency_hz"], np.sqrt(data["model_v2_per_hz"]) * 1e9, color="black", lw=1, ls="--",
+                label="model, total")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise at 10 mA (nV/√Hz)")
     axes.set_title(f"Output noise at tt, model against extracted regulator\n{source}", fontsize=8)
