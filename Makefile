@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 
 include logic/logic.mk
 
-.PHONY: all func test unit layout rules signoff pending crossings dc-corners clean
+.PHONY: all func test unit layout rules signoff pending crossings dc-corners model clean
 
 all: func
 
@@ -67,6 +67,11 @@ sequencer-layout: flow
 	@mkdir -p build/gds
 	cp build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds build/gds/sequencer.gds
 	$(PYTHON_EXE) layout/plot.py sequencer
+
+# model bench at the three corners and its datasheet plots, outside CI
+model: layout
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j 1 --out build/signoff/model
+	$(PYTHON) model/plots.py build/signoff/model/spec/model doc $$(git rev-parse --short HEAD)
 
 pending:
 	@echo "Open items (signoff/pending):"
