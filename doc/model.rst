@@ -3,7 +3,7 @@ Python model
 
 The model predicts three figures of the regulator at one corner: the DC error
 at VOUT, the supply rejection against frequency, and the output noise from
-10 Hz to 100 kHz. It is written in ``model/`` with numpy and scipy, and it
+10 Hz to 100 kHz. It is written in ``model/`` with numpy, and it
 takes every parameter from block testbenches that run at the same corner, on
 the same netlists as the sign-off benches (``ccii`` and ``bias`` extracted,
 the other blocks from their schematics). The conveyor theory behind it is that
