@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 
 include logic/logic.mk
 
-.PHONY: all func test unit layout rules signoff pending crossings dc-corners clean
+.PHONY: all func test unit layout rules signoff pending crossings dc-corners curves clean
 
 all: func
 
@@ -52,6 +52,22 @@ dc-corners: logic layout
 	for corner in slow_cold fast_hot; do \
 	    signoff sim $(CONFIG) dc --corner $$corner --samples 30 -j $(JOBS) --out build/signoff/dc_$$corner || exit 1; \
 	done
+
+# datasheet curves from the extracted regulator, outside CI
+# Each corner runs its two benches side by side, one ngspice thread each.
+curves: logic layout
+	@mkdir -p build/curves
+	@for corner in tt slow_cold fast_hot; do \
+	    echo "== curves at $$corner"; \
+	    for bench in load_curve startup_curve; do \
+	        signoff sim doc/curves.toml $$bench --corner $$corner -j 1 --out build/curves/$${bench}_$$corner \
+	            > build/curves/$${bench}_$$corner.log 2>&1 & \
+	    done; \
+	    status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	    tail -n 1 build/curves/*_$$corner.log; \
+	    [ $$status -eq 0 ] || { echo "a curve run failed at $$corner"; exit 1; }; \
+	done
+	$(PYTHON) benches/curves/plot.py build/curves doc
 
 pending:
 	@echo "Open items (signoff/pending):"
