@@ -11,6 +11,9 @@ import numpy as np
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLORS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+
+# Draw tt on top, because the three release peaks fall on the same instant and tt's is the lowest.
+LAYERS = {"tt": 3, "slow_cold": 2, "fast_hot": 1}
 SOURCE = "ccii and bias extracted, other blocks from schematics"
 
 UNDERSHOOT_LIMIT = 0.180
@@ -76,10 +79,11 @@ def plot_load(folder, output):
 
         shown = (time >= STEP_EDGE - 1e-6) & (time <= STEP_EDGE + 9e-6)
         step.plot((time[shown] - STEP_EDGE) * 1e6, (vout[shown] - level) * 1e3, color=COLORS[corner],
-                  linewidth=1, label=corner)
+                  linewidth=1, zorder=LAYERS[corner], label=corner)
 
-        shown = (time >= RELEASE_EDGE - 1e-6) & (time <= RELEASE_EDGE + 20e-6)
-        release.plot((time[shown] - RELEASE_EDGE) * 1e6, vout[shown], color=COLORS[corner], linewidth=1, label=corner)
+        shown = (time >= RELEASE_EDGE - 1e-6) & (time <= RELEASE_EDGE + 9e-6)
+        release.plot((time[shown] - RELEASE_EDGE) * 1e6, vout[shown], color=COLORS[corner], linewidth=1,
+                     zorder=LAYERS[corner], label=corner)
 
     step.axhline(-UNDERSHOOT_LIMIT * 1e3, color="black", linestyle="--", linewidth=0.8)
     step.text(8.8, -UNDERSHOOT_LIMIT * 1e3 + 6, "undershoot limit", fontsize=7, ha="right")
@@ -89,7 +93,7 @@ def plot_load(folder, output):
     step.set_ylabel("VOUT change from the 0.1 mA level (mV)", fontsize=7)
 
     release.axhline(PEAK_LIMIT, color="black", linestyle="--", linewidth=0.8)
-    release.text(19.5, PEAK_LIMIT + 0.006, "1.32 V limit (missed)", fontsize=7, ha="right")
+    release.text(8.8, PEAK_LIMIT + 0.006, "1.32 V limit (missed)", fontsize=7, ha="right")
     release.set_ylim(1.15, 1.5)
     release.set_title("10 to 0.1 mA in 1 us", fontsize=8)
     release.set_xlabel("time from the release (us)", fontsize=7)
@@ -115,8 +119,10 @@ def plot_startup(folder, output):
         for column, (start, _) in enumerate(STARTUP_CASES):
             shown = (time >= start) & (time <= start + STARTUP_SPAN)
             since = (time[shown] - start) * 1e6
-            axes[0, column].plot(since, wave["v(vout)"][shown], color=COLORS[corner], linewidth=1, label=corner)
-            axes[1, column].plot(since, wave["v(xdut.bgood)"][shown], color=COLORS[corner], linewidth=1)
+            axes[0, column].plot(since, wave["v(vout)"][shown], color=COLORS[corner], linewidth=1,
+                                zorder=LAYERS[corner], label=corner)
+            axes[1, column].plot(since, wave["v(xdut.bgood)"][shown], color=COLORS[corner], linewidth=1,
+                                zorder=LAYERS[corner])
             if column == 2 and corner == "tt":
                 axes[1, column].plot(since, wave["v(vref)"][shown] * 5, color="black", linestyle=":", linewidth=1,
                                      label="VREF x 5")
