@@ -625,3 +625,50 @@ Supply rejection and 20 uA margin lost with the keeper on vn
    cff4b5d are not the keeper's, since no keeper at all gives 35.5 degrees.
    The other parts of the change, the larger kick pull-down on ``vn`` among
    them, were not tried apart.
+
+Sequencer outputs unknown after power-up with the clock stopped
+   The reset test (``logic_bench``) printed ``unknown_outputs = 1512``: with
+   TEST low from power-up and CLK stopped, every output bit of all 216
+   instances of the test stayed unknown.
+
+   Cause: the flops' asynchronous clear fired only on a falling edge of
+   TEST. A TEST that is low from time zero has no edge, so in simulation
+   nothing cleared the flops until the first clock.
+
+   Fix: the clear is driven from an ``always_comb`` copy of TEST, which runs
+   once at time zero and so clears the flops at power-up. The synthesised
+   flops see the same pin. The reset test then printed
+   ``unknown_outputs = 0``, and the ``selftest`` and ``selftest_pullup``
+   benches at tt still read PASS and FAIL (Sequencer guide, "Reset test").
+
+Model supply rejection 3.5 dB away from the transistors
+   The first cut of the model bench read PSRR at 100 kHz about 3.5 dB away
+   from the whole core's AC run at tt.
+
+   Cause: the conveyor's block bench held Y with an ideal voltage source, so
+   the path by which VIN reaches Y through the input pair's gate capacitance,
+   and from Y to Z, was missing from the model. In the regulator Y sits
+   behind the 10 kOhm reference source and the reference filter.
+
+   Fix: the conveyor bench drives Y through the same 10 kOhm source and the
+   ``reffilter`` block, and the model carries the VIN-to-Z transconductance
+   that this path adds. The error fell to 0.008 dB at tt, 0.001 dB at
+   slow_cold and 0.001 dB at fast_hot (``signoff sim`` of the model bench on
+   d7634cc, ``ccii`` and ``bias`` extracted).
+
+Divider fault drawn so that the output left regulation
+   The first form of the planted divider fault doubled one unit of the
+   upper leg, which set VOUT near 1.30 V. The ``dc`` bench caught it, but
+   the model bench refused the operating point as unregulated, so the fault
+   could not show how it moves the model's figures.
+
+   Cause: the model bench takes the core's operating point as regulated
+   only when VOUT lies within 100 mV of 1.2 V, since the block benches are
+   held at that point. The doubled unit put VOUT 104 mV above 1.2 V, so the
+   bench stopped before it printed any model figure.
+
+   Fix: the fault adds a seventh unit to the lower leg instead, which sets
+   VOUT near 1.11 V. The ``dc`` bench reads an 82.3 mV error at tt, which
+   fails ``vout_accuracy_corners``, and the model bench still runs and moves
+   its nominal level from 1.2035 to 1.1179 V (``signoff sim`` at tt with the
+   fault's patch applied to a copy).
