@@ -8,9 +8,12 @@ PYTHON ?= /usr/bin/python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 
+# the whole regulator at typical, also when logic.mk brings its own rules first
+.DEFAULT_GOAL := all
+
 include logic/logic.mk
 
-.PHONY: all func test unit layout rules signoff pending crossings dc-corners model curves clean
+.PHONY: all func test packages unit layout rules signoff pending crossings dc-corners model curves clean
 
 all: func
 
@@ -19,10 +22,20 @@ func: logic layout
 	signoff sim $(CONFIG) func --corner tt -j 1
 
 # everything CI runs
-test: unit layout rules signoff pending
+test: packages unit layout rules signoff pending
 
-unit: logic
+unit: packages logic
 	$(PYTHON) -m pytest -q tests
+
+# Debian packages of the tests, installed when missing
+packages:
+	@missing=$$(for package in $$(grep -v '^#' .ci/packages); do \
+	    dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
+	if [ -n "$$missing" ]; then \
+	    echo "installing $$missing"; \
+	    if [ $$(id -u) -eq 0 ]; then apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	    else sudo apt-get update -qq && sudo DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi; \
+	fi
 
 # drawn blocks, written to build/gds
 layout:
