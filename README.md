@@ -21,11 +21,11 @@ The error amplifier is a high-gain current conveyor (CCII∞, after *CMOS Curren
 
 A self-test runs when TEST is high: a SystemVerilog sequencer steps a switched load sink through eight codes from 0 to 10 mA and samples a clocked window comparator at each code. PASS is latched only when every sample lies between 1.14 and 1.26 V.
 
-The sequencer leaves reset two clocks after TEST and BGOOD are both high, waits 32 clocks for the output to settle, and then holds each code for 8 clocks, strobing the comparators two clocks before the end of the slot. The test ends at the first sample outside the window, with DONE high and PASS low, or after code 7. At the 2 MHz tester clock a passing part takes 48.75 us from TEST rising to DONE, and a part that fails at code 0 takes 20.5 us (both from an Icarus run of `logic/sequencer.sv`). A tester that sees no DONE within 60 us must count the part as failed.
+The sequencer leaves reset two clocks after TEST and BGOOD are both high, waits 32 clocks for the output to settle, and then holds each code for 8 clocks, strobing the comparators two clocks before the end of the slot. The test ends at the first sample outside the window, with DONE high and PASS low, or after code 7. At the 2 MHz tester clock DONE follows TEST by 48.5 to 49.0 us on a passing part and by 20.5 to 21.0 us on a part that fails at code 0, depending on where TEST rises within the clock period (`logic_bench`, Icarus). A tester that sees no DONE within 60 us must count the part as failed. The datasheet (`doc/datasheet.rst`) tells you how to use the part and the self-test.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit 0379073 in a clean clone (`.ci/run`). The conveyor (`ccii`) and the bias reference (`bias`) are simulated from their extracted layouts, and every other block from its schematic. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
+Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit a3fc1cb in a clean clone (`.ci/run`). The datasheet (`doc/datasheet.rst`) gives every row of that run with its limit, worst value, corner and source. The conveyor (`ccii`) and the bias reference (`bias`) are simulated from their extracted layouts, and every other block from its schematic. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
@@ -45,8 +45,12 @@ Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit 
 | Self-test PASS on a correct regulator, no load and 0.1 mA | 1 | 1 | every corner |
 | Self-test FAIL with 10 kOhm rhigh pull-up, no load and 0.1 mA | 1 | 1 | every corner |
 | Output noise, 10 Hz to 100 kHz, from .noise (stretch) | ≤ 60 uVrms | 167 uVrms, unmet | fast_hot |
+| PSRR at 100 kHz, Python model against the extracted regulator | ≤ 3 dB apart | 0.008 dB | tt |
+| Sequencer testbench failures and unknown outputs after reset (Icarus) | 0 | 0 | no analog corner |
+| Sequencer setup and hold slack at 10 MHz, 5% derate (OpenROAD flow) | ≥ 0 ns | 78.8 ns setup, 0.126 ns hold | slow and fast Liberty corners |
+| Sequencer route and DRC violations | 0 | 0 | routed block |
 
-The same run holds the project's own rows. These are met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the 1 mA and top-code phase margins, the 20 uA and 10 mA gain margins, the load-release settling, the `dc` sweep over supply and load (9.1 mV), VOUT with TEST high from power-up (11.9 mV), the gate voltages of the core (3.22 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples at each corner, and the sink's full scale (9.17 to 10.89 mA). These are missed and stand in `signoff/pending` with their reasons: the load-release peak (1.471 V against 1.32 V), the gain margins at 0.1 mA (9.3 dB) and 1 mA (4.4 dB), and the 20 uA phase margin (35.6° at fast_hot and 39.8° at tt, against 40°). The model's PSRR agreement and the sequencer's bench, reset test and flow are not built yet. `.ci/run` took 16.6 minutes on 8 cores and 107 core-minutes of CPU time in all, and a second clean-clone run of commit af3cd90 (same benches, same verdicts) 20.9 minutes and 136 core-minutes, both within the 30 minutes and 150 core-minutes that CI must stay within. The `dc` mismatch samples at slow_cold and fast_hot run only in `make dc-corners` (`doc/crossings.rst` has their figures: 16.5 and 17.5 mV at worst).
+The same run holds the project's own rows. These are met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the 1 mA and top-code phase margins, the 20 uA and 10 mA gain margins, the load-release settling, the `dc` sweep over supply and load (9.1 mV), VOUT with TEST high from power-up (11.9 mV), the gate voltages of the core (3.22 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples at each corner, and the sink's full scale (9.17 to 10.89 mA). These are missed and stand in `signoff/pending` with their reasons: the load-release peak (1.471 V against 1.32 V), the gain margins at 0.1 mA (9.3 dB) and 1 mA (4.4 dB), and the 20 uA phase margin (35.6° at fast_hot and 39.8° at tt, against 40°). The four planted faults (a bias core unit on VSS, caught by LVS; the ladder taps swapped, caught by `window_comparator`; PASS latched without the last sample, caught by `sequencer_bench`; a seventh unit in the divider's lower leg, caught by `vout_accuracy_corners`) were each caught in the same run. `.ci/run` of a3fc1cb took 21.6 minutes on 8 cores and 109 core-minutes of CPU time in all, while other simulations shared the machine, within the 30 minutes and 150 core-minutes that CI must stay within. The `dc` mismatch samples at slow_cold and fast_hot run only in `make dc-corners` (`doc/crossings.rst` has their figures: 16.5 and 17.5 mV at worst).
 
 ## Pins
 
@@ -107,7 +111,7 @@ A drawn block loses the estimated wire loads of its schematic and gets a configu
 | Reference start-up to 90%, extracted `bias` | ≤ 10 us | 5.09 us | 6.13 us | 4.00 us |
 | Phase margin of the Y-to-X loop, extracted `ccii` | ≥ 45° | 61.3° | 59.9° | 63.1° |
 
-These figures are from `signoff run signoff/bias.toml` and `signoff run signoff/ccii.toml` on the extracted layouts, in the clean-clone `.ci/run` of commit 0379073. The blocks cover 23,089 um² (`bias`) and 84,630 um² (`ccii`).
+These figures are from `signoff run signoff/bias.toml` and `signoff run signoff/ccii.toml` on the extracted layouts, in the clean-clone `.ci/run` of commit a3fc1cb. The blocks cover 23,089 um² (`bias`) and 84,630 um² (`ccii`).
 
 The two segments of each bias resistor unit add contact heads, which lower the extracted reference current by about 0.5% (5.17 uA against 5.19 uA on the schematic at typical).
 
@@ -117,21 +121,24 @@ The bias cell has no state at zero current. Its start-up keeper, a long PMOS fro
 
 ## Using the project
 
-You need ngspice 45 with the XSPICE code models, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in the interpreter named by `$PYTHON_EXE`, and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45 with the XSPICE code models, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in the interpreter named by `$PYTHON_EXE`, Magic and Netgen for the drawn blocks' checks, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` for the sequencer's flow, and the `signoff` command. `make test` installs the Debian packages that the tests and plots use (`.ci/packages`: numpy, scipy, matplotlib and pytest for `/usr/bin/python3`) when they are missing. `signoff` is the project's sign-off tool: it runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up and work:
 
 ```
-make          # build the sequencer and run the whole regulator at the typical corner
+make          # build the sequencer, draw the blocks and run the whole regulator (func) at the typical corner
 make test     # measurement and rule tests, layouts, own rule check, `signoff run` on each configuration, open items
 ```
 
-CI runs `.ci/run`, which installs the Debian packages that the tests use and then calls `make test`. `signoff sim signoff/torrid_rail.toml BENCH --corner tt` runs one bench at one corner. `make crossings` runs the shortest bench of each block at the corner crossings outside CI (`crossings/torrid_rail_crossings.toml`, about 5 minutes), and `make dc-corners` the 30 `dc` mismatch samples at slow_cold and fast_hot.
+CI runs `.ci/run`, which installs the Debian packages that the tests use and then calls `make test`. `signoff sim signoff/torrid_rail.toml BENCH --corner tt` runs one bench at one corner. `make model` runs the Python model's bench at the three corners and draws the model's datasheet plots, `make curves` draws the load-step and start-up curves, `make logic-bench` runs the sequencer's testbench and reset test, `make flow` takes the sequencer through the OpenROAD flow, and `make sequencer-layout` draws its picture. All of these run outside CI except as the benches of `signoff run`. `make crossings` runs the shortest bench of each block at the corner crossings outside CI (`crossings/torrid_rail_crossings.toml`, about 5 minutes), and `make dc-corners` the 30 `dc` mismatch samples at slow_cold and fast_hot.
 
 The benches are plain ngspice decks in `benches/`. The measurement code in them is checked by `tests/test_measurements.py`, which runs each deck around stand-in circuits with known answers from `tests/cases/`.
 
 ## Documents
 
+- `doc/datasheet.rst`: the user guide of the IP, with every figure, its source and run, the curves and the self-test.
+- `doc/model.rst`: the Python model of DC error, supply rejection and noise, and its bench.
+- `doc/sequencer.rst`: the sequencer's states and timing, its testbench, reset test and OpenROAD flow.
 - `doc/design_review.rst`: the faults found in the plan before design, with the fix and the bench that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`: the shortest bench of each block at the corner crossings, run outside CI.
