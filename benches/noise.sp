@@ -29,12 +29,14 @@ op
 let level = v(VOUT)
 echo "vout_v = $&level"
 
-* noise, none for an output that is not regulated
+* no figure for an output that is not regulated
 set regulated = 1
 if abs(level - 1.2) gt 0.1
   set regulated = 0
 end
-noise v(VOUT) vsupply dec 20 10 100k
+
+* noise, with one summary over the band for the block shares
+noise v(VOUT) vsupply dec 20 10 100k 1
 setplot noise2
 let vn_rms_uv = onoise_total*1e6
 if $regulated eq 1
@@ -42,5 +44,8 @@ if $regulated eq 1
 else
   echo "vn_rms_uv = failed"
 end
+
+* integrated noise of every generator
+print all > noise_table.txt
 .endc
 .end

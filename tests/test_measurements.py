@@ -179,6 +179,55 @@ def test_noise_of_an_unregulated_output_fails(tmp_path):
     assert values["vn_rms_uv"] == "failed"
 
 
+def noise_share_figures(tmp_path, standin):
+    """Run the noise deck around a stand-in, then its post script on the table it wrote."""
+    values, _ = figures(tmp_path, "noise", standin)
+    print(f"adding up the blocks of {standin}")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_shares.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path),
+                                   SIGNOFF_NETLIST=str(ROOT / "tests" / "cases" / f"{standin}.spice")), timeout=60)
+    values.update(parse_values(done.stdout))
+    return values, done
+
+
+def test_noise_shares_of_known_resistors(tmp_path):
+    values, done = noise_share_figures(tmp_path, "noise_blocks")
+    assert done.returncode == 0
+    parallel = 1 / (1 / 2e3 + 1 / 3e3 + 1 / 4e3 + 1 / 120)
+    corner = 1 / (2 * math.pi * parallel * OUTPUT_CAP)
+    band = corner * (math.atan(100e3 / corner) - math.atan(10 / corner))
+
+    def share(*resistors):
+        return math.sqrt(4 * BOLTZMANN * 300.15 * parallel ** 2 * sum(1 / r for r in resistors) * band) * 1e6
+
+    assert values["vn_ccii_uv"] == pytest.approx(share(2e3, 3e3), rel=0.03)
+    assert values["vn_bank_reference_uv"] == pytest.approx(share(3e3), rel=0.03)
+    assert values["vn_divider_uv"] == pytest.approx(share(4e3), rel=0.03)
+    assert values["vn_load_uv"] == pytest.approx(share(120), rel=0.03)
+    for block in ("bias", "reffilter", "sfbuf", "pass"):
+        assert values[f"vn_{block}_uv"] < 0.01 * share(4e3)
+    assert values["vn_sum_uv"] == pytest.approx(values["vn_rms_uv"], rel=0.01)
+
+
+def test_noise_shares_without_a_block_fail(tmp_path):
+    values, done = noise_share_figures(tmp_path, "noise_no_bias")
+    assert done.returncode != 0
+    assert values["vn_bias_uv"] == "failed"
+
+
+@pytest.mark.parametrize("table", [
+    "",
+    "onoise_total = 2e-4\n" + "".join(f"onoise_total_r.xdut.x{block}.r1 = 1e-5\n"
+                                       for block in ("bias", "ccii", "reffilter", "sfbuf", "pass", "divider")),
+])
+def test_noise_shares_of_a_garbled_table_fail(tmp_path, table):
+    (tmp_path / "noise_table.txt").write_text(table)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_shares.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), timeout=60)
+    assert done.returncode != 0
+    assert parse_values(done.stdout)["vn_sum_uv"] == "failed"
+
+
 @pytest.mark.parametrize("bench, standin, flag", [
     ("selftest", "selftest_passes", ("pass_flag", 1)),
     ("selftest", "selftest_flags", ("pass_flag", 0)),
