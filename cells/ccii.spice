@@ -36,12 +36,23 @@ xcd DRIVE VSS cap_cmim w=19u l=19u ; 0.54 pF
 * Every NMOS current source is a 30/5 um unit over a 40 kOhm rppd unit at 5 uA, 0.2 V.
 * The wide unit keeps its saturation voltage near 0.1 V below the Z sink cascode.
 * Both cascodes hold the reference units at the VDS of the fold source and the Z sink.
-xmpn PNC IBCC SPN VIN sg13_hv_pmos w=20u l=4u ; one unit, 5 uA
-xrpn VIN SPN VSS rppd w=1u l=195u ; unit
-xmpnc NG VCP PNC VIN sg13_hv_pmos w=8u l=1u ; density and body effect of xmpc
-xmndc NG VCN NDC VSS sg13_hv_nmos w=20u l=4u ng=2 ; density of xmzc
-xmnd NDC NG SND VSS sg13_hv_nmos w=30u l=5u ng=2 ; one NMOS unit
-xrnd SND VSS VSS rppd w=1u l=156u ; 40 kOhm unit
+* NG drives all eight sink units at once, so the noise of this chain reaches Z eight
+* times over, while that of IBCC cancels between the fold source and the sinks. Four
+* units quarter its noise power against one. Do not filter NG instead. A 20 pF filter
+* leaves kT/C (14 uVrms) on NG against the 17 uVrms of a one-unit chain, and the sinks
+* would no longer follow the 160 uVrms that IBCC puts on NG, so that noise would reach Z.
+xmpn PNC IBCC SPN VIN sg13_hv_pmos w=80u l=4u ng=8 ; four units, 20 uA
+xrpn1 VIN SPN VSS rppd w=1u l=195u ; unit
+xrpn2 VIN SPN VSS rppd w=1u l=195u ; unit
+xrpn3 VIN SPN VSS rppd w=1u l=195u ; unit
+xrpn4 VIN SPN VSS rppd w=1u l=195u ; unit
+xmpnc NG VCP PNC VIN sg13_hv_pmos w=32u l=1u ng=4 ; density and body effect of xmpc
+xmndc NG VCN NDC VSS sg13_hv_nmos w=80u l=4u ng=8 ; density of xmzc
+xmnd NDC NG SND VSS sg13_hv_nmos w=120u l=5u ng=8 ; four NMOS units
+xrnd1 SND VSS VSS rppd w=1u l=156u ; 40 kOhm unit
+xrnd2 SND VSS VSS rppd w=1u l=156u ; unit
+xrnd3 SND VSS VSS rppd w=1u l=156u ; unit
+xrnd4 SND VSS VSS rppd w=1u l=156u ; unit
 
 * push X, common gate into the fold node
 * Its 0.5 mS keeps X low-impedance above the follower loop crossover.

@@ -94,9 +94,9 @@ Each transistor is a PCell whose gate fingers are strapped above the channel, wh
 | `bias` | Reference and replica resistors | One row of 2 um wide rppd units, each as two 33.85 um segments, reference units in the middle, replica units on both sides, a dummy at each end |
 | `bias` | PMOS mirror | One row, the two 16/8 um devices as 8/8 um units in the order A B B A, a dummy at each end |
 | `ccii` | Input pair | 30/1 um units as a common-centroid quad, A B in one row and B A in the next, a dummy at each end of both rows |
-| `ccii` | PMOS current sources | One row of 20/4 um units, the eight fold-source units on both sides of the bias diode, the pair tail and the reference unit, the two fifth-size units at the ends, a dummy at each end |
+| `ccii` | PMOS current sources | One row of 20/4 um units, the bias diode and the pair tail in the middle, two of the four bank feed units on each side of them and four fold-source units beyond those, the two fifth-size units at the ends, a dummy at each end |
 | `ccii` | PMOS degeneration | One row of 50 kOhm rppd units (three 65 um segments each) in the order of the sources above them, the 250 kOhm resistors as five units each |
-| `ccii` | NMOS mirror bank | One row of 30/5 um units with the reference in the middle, the three fixed X sink units and five Z sink units around it, the fifth-size return unit at the end, a dummy at each end |
+| `ccii` | NMOS mirror bank | One row of 30/5 um units in the order X Z R Z R X Z R Z R Z X (R the four reference units, X the fixed X sink units, Z the Z sink units), the fifth-size return unit at the end, a dummy at each end |
 | `ccii` | NMOS degeneration | One row of 40 kOhm rppd units (three 52 um segments each) in the order of the bank, with the pair loads at both ends |
 | `ccii` | Class-AB driven sink | The 50-finger driven sink beside its 51-finger return copy and their reference diode, in one row |
 
