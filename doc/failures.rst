@@ -672,3 +672,42 @@ Divider fault drawn so that the output left regulation
    fails ``vout_accuracy_corners``, and the model bench still runs and moves
    its nominal level from 1.2035 to 1.1179 V (``signoff sim`` at tt with the
    fault's patch applied to a copy).
+
+Bank reference noise on every sink
+   The output noise at 10 mA was 149.3 uVrms at tt, 135.9 uVrms at slow_cold
+   and 167.4 uVrms at fast_hot. The block shares of the ``noise`` bench put
+   120.5 uVrms of the 149.3 uVrms at tt (65% of the power) on the conveyor's
+   NMOS bank reference chain (``xmpn``, ``xmnd``, their degeneration and
+   cascodes) and 43.1 uVrms on the bias cell.
+
+   Cause: NG drives all eight sink units at once, so the noise of the single
+   reference unit reaches Z eight times over. The noise of IBCC cancels
+   between the fold source and the sinks, but the chain's own noise reaches
+   the sinks alone.
+
+   Fix: the reference has four units, fed by four PMOS units from IBCC, for
+   15 uA more (ground current 132.8 uA at tt). The chain's share fell to
+   60.3 uVrms and the bias cell's to 12.9 uVrms at tt, and the output noise
+   to 98.6 uVrms at tt, 88.0 uVrms at slow_cold and 112.2 uVrms at fast_hot.
+   Six units gave 92.1 uVrms at tt for 10 uA more (143.8 uA), which was not
+   worth the ground current. All figures are from ``signoff sim`` of the
+   ``noise`` and ``iq`` benches with ``ccii`` and ``bias`` extracted, except
+   the six-unit figures, which are from the schematics (``--schematic``).
+
+Filtered bank gate line
+   A 816 kOhm rhigh from the reference's NG to the sinks' gates and a 20 pF
+   cap_cmim on the gates (corner near 10 kHz), tried on the one-unit
+   reference at tt on the schematics, left VOUT at 1.2 mV at the end of the
+   ``noise`` bench's 30 us power-up. With a 300 us power-up in a plain
+   ngspice run of the same deck, the output noise was 858 uVrms, of which the
+   bias cell gave 845 uVrms.
+
+   Cause: the sinks no longer follow IBCC above the corner, so the noise
+   that IBCC puts on NG (158 uVrms from 10 Hz to 100 kHz, against 17 uVrms
+   from the chain itself) reaches Z through the fold source alone. The
+   filter's resistor would also leave kT/C on the gates, 14 uVrms with
+   20 pF, which is as much as the chain that it was meant to remove. Its
+   16 us time constant holds the sinks off during start-up.
+
+   Fix: the gate line is not filtered, and the reference has four units
+   instead (see "Bank reference noise on every sink").

@@ -130,6 +130,8 @@ CI runs `.ci/run`, which installs the Debian packages that the tests use and the
 
 The benches are plain ngspice decks in `benches/`. The measurement code in them is checked by `tests/test_measurements.py`, which runs each deck around stand-in circuits with known answers from `tests/cases/`.
 
+The `noise` bench also prints the output noise that the devices of each block give from 10 Hz to 100 kHz (`vn_bias_uv`, `vn_ccii_uv` and so on, with `vn_load_uv` for the load and `vn_sources_uv` for the supply and reference resistors), and the share of the conveyor's bank reference chain (`vn_bank_reference_uv`). `benches/noise_shares.py` adds these up from ngspice's noise summary and finds the chain by its nets, so it works on the extracted conveyor as well. They are printed for reading and gate nothing.
+
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan before design, with the fix and the bench that covers each.
