@@ -35,17 +35,15 @@ if abs(level - 1.2) gt 0.1
   set regulated = 0
 end
 
-* noise, with one summary over the band for the block shares
+* noise, and the integrated noise of every generator for the block shares
 noise v(VOUT) vsupply dec 20 10 100k 1
 setplot noise2
 let vn_rms_uv = onoise_total*1e6
 if $regulated eq 1
   print vn_rms_uv
+  print all > noise_table.txt
 else
   echo "vn_rms_uv = failed"
 end
-
-* integrated noise of every generator
-print all > noise_table.txt
 .endc
 .end

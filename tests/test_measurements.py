@@ -209,6 +209,12 @@ def test_noise_shares_of_known_resistors(tmp_path):
     assert values["vn_sum_uv"] == pytest.approx(values["vn_rms_uv"], rel=0.01)
 
 
+def test_noise_shares_of_an_unregulated_output_fail(tmp_path):
+    values, done = noise_share_figures(tmp_path, "noise_low_level")
+    assert done.returncode != 0
+    assert values["vn_sum_uv"] == "failed"
+
+
 def test_noise_shares_without_a_block_fail(tmp_path):
     values, done = noise_share_figures(tmp_path, "noise_no_bias")
     assert done.returncode != 0
