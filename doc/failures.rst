@@ -695,7 +695,7 @@ Bank reference noise on every sink
    the six-unit figures, which are from the schematics (``--schematic``).
 
 Filtered bank gate line
-   A 816 kOhm rhigh from the reference's NG to the sinks' gates and a 20 pF
+   An 816 kOhm rhigh from the reference's NG to the sinks' gates and a 20 pF
    cap_cmim on the gates (corner near 10 kHz), tried on the one-unit
    reference at tt on the schematics, left VOUT at 1.2 mV at the end of the
    ``noise`` bench's 30 us power-up. With a 300 us power-up in a plain
