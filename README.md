@@ -98,9 +98,9 @@ Each transistor is a PCell whose gate fingers are strapped above the channel, wh
 | `bias` | Reference and replica resistors | One row of 2 um wide rppd units, each as two 33.85 um segments, reference units in the middle, replica units on both sides, a dummy at each end |
 | `bias` | PMOS mirror | One row, the two 16/8 um devices as 8/8 um units in the order A B B A, a dummy at each end |
 | `ccii` | Input pair | 30/1 um units as a common-centroid quad, A B in one row and B A in the next, a dummy at each end of both rows |
-| `ccii` | PMOS current sources | One row of 20/4 um units, the eight fold-source units on both sides of the bias diode, the pair tail and the reference unit, the two fifth-size units at the ends, a dummy at each end |
+| `ccii` | PMOS current sources | One row of 20/4 um units, the bias diode and the pair tail in the middle, two of the four bank feed units on each side of them and four fold-source units beyond those, the two fifth-size units at the ends, a dummy at each end |
 | `ccii` | PMOS degeneration | One row of 50 kOhm rppd units (three 65 um segments each) in the order of the sources above them, the 250 kOhm resistors as five units each |
-| `ccii` | NMOS mirror bank | One row of 30/5 um units with the reference in the middle, the three fixed X sink units and five Z sink units around it, the fifth-size return unit at the end, a dummy at each end |
+| `ccii` | NMOS mirror bank | One row of 30/5 um units in the order X Z R Z R X Z R Z R Z X (R the four reference units, X the fixed X sink units, Z the Z sink units), the fifth-size return unit at the end, a dummy at each end |
 | `ccii` | NMOS degeneration | One row of 40 kOhm rppd units (three 52 um segments each) in the order of the bank, with the pair loads at both ends |
 | `ccii` | Class-AB driven sink | The 50-finger driven sink beside its 51-finger return copy and their reference diode, in one row |
 
@@ -133,6 +133,8 @@ make test     # measurement and rule tests, layouts, own rule check, `signoff ru
 CI runs `.ci/run`, which installs the Debian packages that the tests use and then calls `make test`. `signoff sim signoff/torrid_rail.toml BENCH --corner tt` runs one bench at one corner. `make model` runs the Python model's bench at the three corners and draws the model's datasheet plots, `make curves` draws the load-step and start-up curves, `make logic-bench` runs the sequencer's testbench and reset test, `make flow` takes the sequencer through the OpenROAD flow, and `make sequencer-layout` draws its picture. All of these run outside CI except as the benches of `signoff run`. `make crossings` runs the shortest bench of each block at the corner crossings outside CI (`crossings/torrid_rail_crossings.toml`, about 5 minutes), and `make dc-corners` the 30 `dc` mismatch samples at slow_cold and fast_hot.
 
 The benches are plain ngspice decks in `benches/`. The measurement code in them is checked by `tests/test_measurements.py`, which runs each deck around stand-in circuits with known answers from `tests/cases/`.
+
+The `noise` bench also prints the output noise that the devices of each block give from 10 Hz to 100 kHz (`vn_bias_uv`, `vn_ccii_uv` and so on, with `vn_load_uv` for the load and `vn_sources_uv` for the supply and reference resistors), and the share of the conveyor's bank reference chain (`vn_bank_reference_uv`). `benches/noise_shares.py` adds these up from ngspice's noise summary and finds the chain by its nets, so it works on the extracted conveyor as well. They are printed for reading and gate nothing.
 
 ## Documents
 
