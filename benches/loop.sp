@@ -7,36 +7,29 @@
 vsupply VSUP 0 {vdd}
 rsupply VSUP VIN 1
 vreference VR 0 {vref}
-rreference VR Y 10k
+rreference VR VREF 10k
 
-* two copies of the regulator core, one for each injection
-xbias_v VIN 0 IBCC_V IBSF_V IBWC_V BGOOD_V bias
-xccii_v Y FB_V FB_V Z_V VIN 0 IBCC_V BGOOD_V ccii
-xdivider_v VOUT_V FB_V R2BOTTOM_V divider
-xsfbuf_v Z_V PG_V VOUT_V VIN 0 ISENSE_V IBSF_V BGOOD_V sfbuf
-xpass_v PG_V VIN PD_V ISENSE_V pass
-xbias_i VIN 0 IBCC_I IBSF_I IBWC_I BGOOD_I bias
-xccii_i Y FB_I FB_I Z_I VIN 0 IBCC_I BGOOD_I ccii
-xdivider_i VOUT_I FB_I R2BOTTOM_I divider
-xsfbuf_i Z_I PG_I VOUT_I VIN 0 ISENSE_I IBSF_I BGOOD_I sfbuf
-xpass_i PG_I VIN PD_I ISENSE_I pass
+* regulator core, wired as in torrid_core, with the pass drain apart from VOUT
+* One copy takes both injections in two AC runs. Two copies on one reference or supply
+* couple the current-injected copy's output swing into the other through Y.
+xbias VIN 0 IBCC IBSF IBWC BGOOD bias
+xreffilter VREF YF 0 reffilter
+xccii YF FB FB Z VIN 0 IBCC BGOOD ccii
+xdivider VOUT FB R2BOTTOM divider
+xsfbuf Z PG VOUT VIN 0 ISENSE IBSF BGOOD sfbuf
+xpass PG VIN PD ISENSE pass
 
 * R2 moved for the level test: a series part raises it, a shunt lowers it
-rbottom_v R2BOTTOM_V 0 {rbottom}
-rshunt_v FB_V 0 {rshunt}
-rbottom_i R2BOTTOM_I 0 {rbottom}
-rshunt_i FB_I 0 {rshunt}
+rbottom R2BOTTOM 0 {rbottom}
+rshunt FB 0 {rshunt}
 
-* breaks between pass drain and output node
-vinject_v VOUT_V PD_V dc 0 ac 1
-vinject_i VOUT_I PD_I dc 0 ac 0
-iinject_i 0 PD_I dc 0 ac 1
+* break between pass drain and output node
+vinject VOUT PD dc 0 ac 1
+iinject 0 PD dc 0 ac 0
 
-* resistive loads, 1.2 V over the load current
-xload_v VOUT_V 0 cap_cmim w=258u l=258u
-rload_v VOUT_V 0 {1.2/iload}
-xload_i VOUT_I 0 cap_cmim w=258u l=258u
-rload_i VOUT_I 0 {1.2/iload}
+* resistive load, 1.2 V over the load current
+xload VOUT 0 cap_cmim w=258u l=258u
+rload VOUT 0 {1.2/iload}
 
 * take every operating point from a power-up
 * Newton, gmin and source stepping can settle in a wrong state of the start-up and
@@ -47,7 +40,7 @@ rload_i VOUT_I 0 {1.2/iload}
 
 .control
 set num_threads=1
-save v(VOUT_V) v(PD_V) i(vinject_i)
+save v(VOUT) v(PD) i(vinject)
 
 * set up the cases: load, series R2 part, shunt across R2
 set names = ( light heavy min mid topcode r2high r2low )
@@ -58,25 +51,37 @@ set shunts = ( 1e12 1e12 1e12 1e12 1e12 1e12 240e3 )
 * power-up operating point, 10 us ramp and 30 us in all
 optran 0 0 0 100n 30u 10u
 
-* run each case, both injections at once
 foreach k 1 2 3 4 5 6 7
+  echo "case $names[$k]: $loads[$k] A"
   alterparam iload = $loads[$k]
   alterparam rbottom = $bottoms[$k]
   alterparam rshunt = $shunts[$k]
   reset
   op
-  let level = v(VOUT_V)
+  let level = v(VOUT)
   echo "vout_$names[$k]_v = $&level"
+
   * print no margin for a case that is not regulated
   set regulated = 1
   if abs(level - 1.2) gt 0.25
     set regulated = 0
   end
+
+  * voltage injection
+  alter @vinject[acmag] = 1
+  alter @iinject[acmag] = 0
   ac dec 40 1k 1g
-  let tv = -v(PD_V)/v(VOUT_V)
-  let load_side = -i(vinject_i)
+  let tv = -v(PD)/v(VOUT)
+  set voltage_plot = $curplot
+
+  * current injection
+  alter @vinject[acmag] = 0
+  alter @iinject[acmag] = 1
+  ac dec 40 1k 1g
+  let load_side = -i(vinject)
   let ti = (1 - load_side)/load_side
-  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tv_run = {$voltage_plot}.tv
+  let t = (tv_run*ti - 1)/(tv_run + ti + 2)
   let tdb = db(t)
 
   * phase of -T, which is the phase margin at the crossover

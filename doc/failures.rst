@@ -200,6 +200,15 @@ Gain margin at 1 mA below 10 dB
    50 to 51 degrees, so the phase margin alone hides it. No fix is in the
    present conveyor. The class-AB conveyor sets the X loop and C_Z again.
 
+   Measured cause, found later: the bench. Its two copies of the core shared
+   one reference, and the current-injected copy drove the other through Y
+   (see "Loop bench copies coupled through their shared reference"). On one
+   copy with Y taken through the core's own ``reffilter``, the present
+   design has 14.1 dB at 1 mA at typical, 14.2 dB at slow and cold and
+   13.7 dB at fast and hot (``ccii`` and ``bias`` extracted, ``signoff sim``
+   of ``loop`` at each corner). The earlier conveyor of this entry was not
+   measured again.
+
 Core gate-drain voltages above 3.3 V at 3.6 V
    The ``gates`` bench (schematic, fast_hot, VIN 3.6 V, after start-up) read
    3.59 V from gate to drain on the bias cell's BGOOD pull-down ``xmdn``,
@@ -552,6 +561,18 @@ Loop gain back above 0 dB near 19 MHz
    and moves with C_Z, the follower loop and the replica loop, so the
    follower, the pass gate and Z take part. It is not found yet.
 
+   Measured cause, found later: the peak was made by the bench, not by the
+   circuit. Both copies of the core took Y from one 10 kOhm reference, and
+   the current-injected copy's tap carried its output swing into Y through
+   the input pair's gate capacitance (see "Loop bench copies coupled through
+   their shared reference"). Every change above that moved the peak also
+   moved how far that copy swings or how the other copy answers, which is
+   why none removed it. On one copy with Y taken through the core's own
+   ``reffilter``, the loop gain at 1 mA falls without a peak from 4.9 dB at
+   5 MHz to -6.2 dB at 17.8 MHz at typical (``ccii`` and ``bias``
+   extracted, plain ngspice on the deck of ``signoff sim``, T written out),
+   and the gain margins are 24.5 dB at 0.1 mA and 14.1 dB at 1 mA.
+
 Start-up peak above 1.32 V with the reference arriving late
    With both blocks extracted, ``signoff sim signoff/torrid_rail.toml
    startup --corner fast_hot`` gave a peak of 1.328 V in the case where
@@ -672,3 +693,53 @@ Divider fault drawn so that the output left regulation
    fails ``vout_accuracy_corners``, and the model bench still runs and moves
    its nominal level from 1.2035 to 1.1179 V (``signoff sim`` at tt with the
    fault's patch applied to a copy).
+
+Loop bench copies coupled through their shared reference
+   The ``loop`` bench wired two copies of the core for Tian's method, one
+   for the voltage and one for the current injection, in one AC run. Both
+   took Y from one 10 kOhm reference and VIN from one supply. With ``ccii``
+   and ``bias`` extracted it showed a peak of the loop gain near 18 MHz at
+   1 mA (15 dB at typical, 29 dB at fast and hot) and gain margins of 4.4
+   to 5.4 dB at 1 mA (Design review of the plan, third review, U1).
+
+   Cause: the current-injected copy swings its VOUT by tens of volts per
+   ampere injected. Its tap follows VOUT above the conveyor's follower
+   crossover, the input pair's gate capacitance carries that swing into the
+   shared Y, and Y drives the other copy. The two measured ratios then
+   belong to a coupled pair of loops, not to the regulator. A stand-in
+   whose tap moves Y through 2 pF (``tests/cases/loop_coupled.spice``) shows
+   it. The two-copy bench read 1.253 MHz, 66.4 degrees and 20.3 dB at 1 mA,
+   where the hand analysis of its own wiring (Y behind 10 kOhm) gives
+   1.872 MHz, 59.9 degrees and 13.9 dB (plain ngspice through
+   ``tests/bench_runner.py``, Newton operating point).
+
+   Fix: the bench measures one copy, with the voltage and the current
+   injection in two AC runs, and takes Y through the core's own
+   ``reffilter``. On the stand-in it reads 1.733 MHz, 48.3 degrees and
+   12.07 dB at 1 mA, as the hand analysis with the filter's 50 kOhm gives,
+   and ``test_loop_margin_with_the_tap_coupled_into_the_reference`` checks
+   all seven cases. On the regulator it reads these figures (``ccii`` and
+   ``bias`` extracted, ``signoff sim`` of ``loop`` at each corner):
+
+   ================================= ========= ========= =========
+   Figure                            tt        slow_cold fast_hot
+   ================================= ========= ========= =========
+   Phase margin at 20 uA (degrees)   44.3      48.5      37.8
+   Phase margin at 0.1 mA            63.5      66.7      55.5
+   Phase margin at 1 mA              66.0      62.7      69.9
+   Phase margin at 10 mA             67.9      65.7      71.5
+   Phase margin at the top code      68.1      65.8      71.7
+   Gain margin at 20 uA (dB)         33.9      32.2      36.0
+   Gain margin at 0.1 mA             24.5      22.9      25.7
+   Gain margin at 1 mA               14.1      14.2      13.7
+   Gain margin at 10 mA              13.6      14.4      12.7
+   Crossover at 1 mA (MHz)           9.79      9.46      8.93
+   Crossover at 10 mA                20.06     18.59     19.29
+   Crossover at 10 mA, VOUT 1.10 V   19.63     18.23     18.82
+   Crossover at 10 mA, VOUT 1.35 V   20.77     19.26     19.94
+   ================================= ========= ========= =========
+
+   The R2 cases moved VOUT to 1.099 to 1.111 V and 1.344 to 1.367 V and
+   left the 10 mA crossover within 4% of its place. A corner took 2.3 to
+   2.8 minutes on one thread while other runs shared the machine, against
+   3.3 minutes for the two-copy bench.

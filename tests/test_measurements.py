@@ -54,6 +54,37 @@ def test_loop_margin_matches_hand_analysis(tmp_path):
     assert values["vout_r2low_v"] == pytest.approx(1.29, abs=0.01)
 
 
+def coupled_loop(current, r2):
+    """Loop gain of tests/cases/loop_coupled.spice, whose tap moves Y through 2 pF, worked out by hand."""
+    r1, rz, cz, gm = 60e3, 100e3, 0.1e-12, 0.1
+    follower, coupling, source = 10e3, 2e-12, 10e3 + 50e3
+    pole = 1 / (1e3 * 15.915494e-12)
+    load = 10e-9 + OUTPUT_CAP
+
+    def gain(f):
+        s = 2j * math.pi * f
+        lift = s * coupling * source / (1 + s * coupling * source)
+        tap = (1 / r1) / (1 / r1 + 1 / r2 + 1 / follower + s * coupling - lift * (1 / follower + s * coupling))
+        into_z = (1 - lift) * tap / follower
+        return into_z * rz / (1 + s * rz * cz) / (1 + s / pole) * gm / (current / 1.2 + s * load + (1 - tap) / r1)
+
+    crossover = brentq(lambda f: abs(gain(f)) - 1, 1e3, 1e9)
+    inversion = brentq(lambda f: np.angle(-gain(f)), crossover, 1e9)
+    return crossover, math.degrees(np.angle(-gain(crossover))), -20 * math.log10(abs(gain(inversion)))
+
+
+def test_loop_margin_with_the_tap_coupled_into_the_reference(tmp_path):
+    values, _ = figures(tmp_path, "loop", "loop_coupled", newton=True)
+    cases = {"light": (100e-6, 60e3), "heavy": (10e-3, 60e3), "min": (20e-6, 60e3), "mid": (1e-3, 60e3),
+             "topcode": (10.1e-3, 60e3), "r2high": (10e-3, 72e3), "r2low": (10e-3, 48e3)}
+    for case, (current, r2) in cases.items():
+        crossover, margin, gain_margin = coupled_loop(current, r2)
+        print(f"{case}: expect {crossover / 1e6:.3f} MHz, {margin:.2f} deg and {gain_margin:.2f} dB")
+        assert values[f"ugf_{case}_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+        assert values[f"pm_{case}_deg"] == pytest.approx(margin, abs=0.5)
+        assert values[f"gm_{case}_db"] == pytest.approx(gain_margin, abs=0.2)
+
+
 def test_loop_margin_after_a_full_turn_of_phase(tmp_path):
     values, _ = figures(tmp_path, "loop", "loop_turned", newton=True)
     r1, rz, cz, gm = 60e3, 100e3, 0.1e-12, 0.1

@@ -7,6 +7,10 @@ ibwc IBWC VSS 5u
 rbgood BGOOD VIN 1k
 .ends bias
 
+.subckt reffilter VREF YF VSS
+rfilter VREF YF 50k
+.ends reffilter
+
 .subckt ccii Y X XS Z VIN VSS IBCC BGOOD
 efollow XF VSS Y VSS 1
 vsense XF X 0

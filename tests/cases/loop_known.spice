@@ -8,6 +8,11 @@ ibwc IBWC VSS 5u
 rbgood BGOOD VIN 1k
 .ends bias
 
+* reference filter, its resistor alone
+.subckt reffilter VREF YF VSS
+rfilter VREF YF 50k
+.ends reffilter
+
 * ideal conveyor: X follows Y, Z sources the current that enters X
 .subckt ccii Y X XS Z VIN VSS IBCC BGOOD
 efollow XF VSS Y VSS 1

@@ -1,0 +1,51 @@
+* linear loop whose tap couples back into its reference input
+
+* reference currents only
+.subckt bias VIN VSS IBCC IBSF IBWC BGOOD
+ibcc IBCC VSS 5u
+ibsf IBSF VSS 5u
+ibwc IBWC VSS 5u
+rbgood BGOOD VIN 1k
+.ends bias
+
+* reference filter, its resistor alone
+* Its 20 pF is left out, so the coupling into Y still reaches the loop.
+.subckt reffilter VREF YF VSS
+rfilter VREF YF 50k
+.ends reffilter
+
+* conveyor that drives X through 10 kOhm, with 2 pF from X back to Y
+* The capacitor stands in for the input pair's gate capacitance, through which the tap
+* moves Y once the follower no longer holds X.
+.subckt ccii Y X XS Z VIN VSS IBCC BGOOD
+efollow XF VSS Y VSS 1
+vsense XF XR 0
+rx XR X 10k
+cxy X Y 2p
+fcopy VSS Z vsense 1
+rz Z ZREF 100k
+vzref ZREF VSS 1.5
+cz Z VSS 0.1p
+rxs XS VSS 1g
+.ends ccii
+
+* ideal 60 kOhm divider
+.subckt divider VOUT FB VSS
+r1 VOUT FB 60k
+r2 FB VSS 60k
+.ends divider
+
+* unity buffer with a pole at 10 MHz
+.subckt sfbuf Z PG VOUT VIN VSS ISENSE IBSF BGOOD
+ebuffer PGI VSS Z VSS 1
+rpole PGI PG 1k
+cpole PG VSS 15.915494p
+.ends sfbuf
+
+* transconductor of 0.1 S with 10 nF on its output
+.subckt pass PG VIN VOUT ISENSE
+gpass VIN VOUT PG PGREF 0.1
+vpgref PGREF 0 1.5
+cout VOUT 0 10n
+risense ISENSE 0 1k
+.ends pass
