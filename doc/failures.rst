@@ -743,3 +743,52 @@ Loop bench copies coupled through their shared reference
    left the 10 mA crossover within 4% of its place. A corner took 2.3 to
    2.8 minutes on one thread while other runs shared the machine, against
    3.3 minutes for the two-copy bench.
+
+Phase margin at 20 uA below 40 degrees at fast and hot
+   Measured on one copy of the core, the 20 uA case kept 44.3 degrees at
+   tt, 48.5 at slow_cold and 37.8 at fast_hot (``ccii`` and ``bias``
+   extracted, ``signoff sim`` of ``loop`` at each corner). The pass device
+   then carries 30 uA with the divider, in weak inversion, and the loop
+   crosses over near 1.1 MHz, just below the C_c zero (1.3 MHz at typical),
+   so the margin is mostly the lead of that zero. At fast_hot rppd and
+   cap_cmim both sit at their low ends, which puts the zero highest there.
+
+   Three changes were tried, each with ``signoff sim`` of ``loop`` at the
+   three corners:
+
+   ============================== ================== ================== ==================
+   Change                         20 uA phase margin 10 mA phase margin 10 mA gain margin
+   ============================== ================== ================== ==================
+   none                           44.3, 48.5, 37.8   67.9, 65.7, 71.5   13.6, 14.4, 12.7
+   C_c 2.5 pF instead of 2.0 pF   52.4, 57.0, 44.5   54.5, 53.1, 55.9   12.0, 12.9, 10.9
+   20 uA minimum load in sfbuf    52.1, 55.9, 44.3   67.9, 65.7, 71.5   13.6, 14.4, 12.7
+   10 uA minimum load in sfbuf    48.7, 52.7, 41.2   67.9, 65.7, 71.5   13.6, 14.4, 12.7
+   ============================== ================== ================== ==================
+
+   Figures are tt, slow_cold and fast_hot, in degrees and dB. The larger
+   C_c also raised the 1 mA crossover from 9.8 to 12.3 MHz at typical and
+   cut the 1 mA margins to 48.3 degrees and 11.2 dB at worst, so every
+   heavier case lost most of its headroom. The minimum load, a resistor from
+   VOUT to VSS, raises the pass current and so its transconductance at light
+   load, and leaves the heavier cases where they were. The 20 uA load was
+   first drawn as six 10 kOhm divider units and the 10 uA load as one
+   120 kOhm rppd.
+
+   Fix: ``sfbuf`` carries a 20 uA minimum load, one 60 kOhm rppd (w = 1 um,
+   l = 234 um). ``loop`` then reads 52.1, 55.9 and 44.3 degrees at 20 uA and
+   meets every loop row at the three corners. The ground current at
+   0.1 mA rose from 117.3 to 137.7 uA at tt (``iq``). The other figures
+   held or improved slightly at their worst corners (``signoff sim`` of
+   each, before the change from the clean-clone run of a3fc1cb):
+
+   ================================ ============ ============ ===========
+   Figure                           Corner       Before       After
+   ================================ ============ ============ ===========
+   PSRR at 100 kHz (dB)             fast_hot     36.84        36.84
+   Load step undershoot (mV)        fast_hot     123.7        123.2
+   Load step settling error (mV)    slow_cold    3.98         3.94
+   Release peak (V)                 fast_hot     1.471        1.465
+   Release settling error (mV)      slow_cold    4.27         4.23
+   Start-up settling (us)           slow_cold    18.52        18.53
+   Output noise (uVrms)             tt           149.3        149.3
+   ================================ ============ ============ ===========
