@@ -40,11 +40,6 @@ xexcessm E D VIN VIN sg13_hv_pmos w=8u l=0.5u ng=2 ; gain 4
 xboostd E E VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ; small and short for speed
 xboostm Z E VSS VSS sg13_hv_nmos w=10u l=0.5u ng=5 ; gain 5
 
-* minimum load, 20 uA from VOUT
-* At 20 uA of external load the pass device is in weak inversion, and the loop crosses
-* over close to the C_c zero. The extra current raises the pass transconductance there.
-xbleed VOUT VSS VSS rppd w=1u l=234u ; 60 kOhm, 10 uA left only 1 degree at fast_hot
-
 * start-up clamp, holds the pass device off while BGOOD is low
 xclamp PG BGOOD VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1 ; beats the follower current by far
 

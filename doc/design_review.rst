@@ -33,7 +33,7 @@ came from a later reading of the plan.
        degrees.
      - high
      - Follower current rises with load from the pass replica. C_c is
-       2.0 pF and C_Z 2.4 pF. The X current reaches Z through a common-gate
+       2.5 pF and C_Z 2.4 pF. The X current reaches Z through a common-gate
        device with no mirror in the path, so X stays a virtual ground up to
        the crossover.
      - ``loop`` at 0.1 and 10 mA (locked rows), at 20 uA, 1 mA and the
@@ -155,11 +155,12 @@ came from a later reading of the plan.
      - The phase margin at 20 uA was 35.9 degrees at fast and hot, and the
        gain margin at 1 mA 5 to 7 dB.
      - medium
-     - Open. ``loop`` prints the gain margin of every load case, held at
-       10 dB, and the phase margin at 20 uA is held at 40 degrees. Both
-       are missed with the class-AB conveyor, whose loop gain rises back
-       above 0 dB near 13 MHz at 1 mA (``signoff/pending`` has the
-       figures).
+     - ``loop`` prints the gain margin of every load case, held at 10 dB,
+       and the phase margin at 20 uA is held at 40 degrees. The loop gain
+       peak that had cut the gain margins came from the bench, whose two
+       copies shared one reference. ``loop`` now measures one copy, and C_c
+       grew from 2.0 to 2.5 pF for the 20 uA margin (Design failures,
+       "Phase margin at 20 uA below 40 degrees at fast and hot").
      - ``loop`` at every corner (project rows ``gain_margin_20u``,
        ``gain_margin_0m1``, ``gain_margin_1m``, ``gain_margin_10m`` and
        ``phase_margin_20u``)

@@ -203,9 +203,9 @@ Gain margin at 1 mA below 10 dB
    Measured cause, found later: the bench. Its two copies of the core shared
    one reference, and the current-injected copy drove the other through Y
    (see "Loop bench copies coupled through their shared reference"). On one
-   copy with Y taken through the core's own ``reffilter``, the present
-   design has 14.1 dB at 1 mA at typical, 14.2 dB at slow and cold and
-   13.7 dB at fast and hot (``ccii`` and ``bias`` extracted, ``signoff sim``
+   copy with Y taken through the core's own ``reffilter``, the design with
+   C_c of 2.0 pF had 14.1 dB at 1 mA at typical, 14.2 dB at slow and cold
+   and 13.7 dB at fast and hot (``ccii`` and ``bias`` extracted, ``signoff sim``
    of ``loop`` at each corner). The earlier conveyor of this entry was not
    measured again.
 
@@ -568,10 +568,11 @@ Loop gain back above 0 dB near 19 MHz
    their shared reference"). Every change above that moved the peak also
    moved how far that copy swings or how the other copy answers, which is
    why none removed it. On one copy with Y taken through the core's own
-   ``reffilter``, the loop gain at 1 mA falls without a peak from 4.9 dB at
-   5 MHz to -6.2 dB at 17.8 MHz at typical (``ccii`` and ``bias``
-   extracted, plain ngspice on the deck of ``signoff sim``, T written out),
-   and the gain margins are 24.5 dB at 0.1 mA and 14.1 dB at 1 mA.
+   ``reffilter``, and with C_c of 2.0 pF, the loop gain at 1 mA falls
+   without a peak from 4.9 dB at 5 MHz to -6.2 dB at 17.8 MHz at typical
+   (``ccii`` and ``bias`` extracted, plain ngspice on the deck of ``signoff
+   sim``, T written out), and the gain margins were 24.5 dB at 0.1 mA and
+   14.1 dB at 1 mA.
 
 Start-up peak above 1.32 V with the reference arriving late
    With both blocks extracted, ``signoff sim signoff/torrid_rail.toml
@@ -718,8 +719,9 @@ Loop bench copies coupled through their shared reference
    ``reffilter``. On the stand-in it reads 1.733 MHz, 48.3 degrees and
    12.07 dB at 1 mA, as the hand analysis with the filter's 50 kOhm gives,
    and ``test_loop_margin_with_the_tap_coupled_into_the_reference`` checks
-   all seven cases. On the regulator it reads these figures (``ccii`` and
-   ``bias`` extracted, ``signoff sim`` of ``loop`` at each corner):
+   all seven cases. On the regulator with C_c of 2.0 pF it reads these
+   figures (``ccii`` and ``bias`` extracted, ``signoff sim`` of ``loop`` at
+   each corner):
 
    ================================= ========= ========= =========
    Figure                            tt        slow_cold fast_hot
@@ -753,42 +755,99 @@ Phase margin at 20 uA below 40 degrees at fast and hot
    so the margin is mostly the lead of that zero. At fast_hot rppd and
    cap_cmim both sit at their low ends, which puts the zero highest there.
 
-   Three changes were tried, each with ``signoff sim`` of ``loop`` at the
+   These changes were tried, each with ``signoff sim`` of ``loop`` at the
    three corners:
 
    ============================== ================== ================== ==================
    Change                         20 uA phase margin 10 mA phase margin 10 mA gain margin
    ============================== ================== ================== ==================
    none                           44.3, 48.5, 37.8   67.9, 65.7, 71.5   13.6, 14.4, 12.7
-   C_c 2.5 pF instead of 2.0 pF   52.4, 57.0, 44.5   54.5, 53.1, 55.9   12.0, 12.9, 10.9
+   C_c 2.5 pF (kept)              52.4, 57.0, 44.5   54.5, 53.1, 55.9   12.0, 12.9, 10.9
    20 uA minimum load in sfbuf    52.1, 55.9, 44.3   67.9, 65.7, 71.5   13.6, 14.4, 12.7
    10 uA minimum load in sfbuf    48.7, 52.7, 41.2   67.9, 65.7, 71.5   13.6, 14.4, 12.7
+   C_c 2.25 pF                    48.4, 52.9, 41.2   60.6, 58.8, 62.9   12.7, 13.6, 11.7
+   C_c 2.4 pF                     50.9, 55.5, 43.2   56.7, 55.2, 58.4   12.3, 13.1, 11.2
+   C_c 2.35 pF                    50.1, 54.7, 42.6   57.9, 56.2, 59.8   12.4, 13.3, 11.4
    ============================== ================== ================== ==================
 
-   Figures are tt, slow_cold and fast_hot, in degrees and dB. The larger
-   C_c also raised the 1 mA crossover from 9.8 to 12.3 MHz at typical and
-   cut the 1 mA margins to 48.3 degrees and 11.2 dB at worst, so every
-   heavier case lost most of its headroom. The minimum load, a resistor from
-   VOUT to VSS, raises the pass current and so its transconductance at light
-   load, and leaves the heavier cases where they were. The 20 uA load was
-   first drawn as six 10 kOhm divider units and the 10 uA load as one
-   120 kOhm rppd.
+   Figures are tt, slow_cold and fast_hot, in degrees and dB. A larger C_c
+   raises the heavier crossovers with the 20 uA margin, and the 10 mA gain
+   margin falls by a little less than 20 log of the C_c ratio. The 2.5 pF
+   also cut the 1 mA margins to 48.3 degrees and 11.2 dB at worst. The
+   minimum load, a resistor from VOUT to VSS, raises the pass current and
+   so its transconductance at light load, and leaves the heavier cases
+   where they were, but it hid the pull-up fault of the self-test (see
+   "Minimum load on VOUT hid the pull-up fault"). The 20 uA load was drawn
+   as six 10 kOhm divider units and the 10 uA load as one 120 kOhm rppd.
 
-   Fix: ``sfbuf`` carries a 20 uA minimum load, one 60 kOhm rppd (w = 1 um,
-   l = 234 um). ``loop`` then reads 52.1, 55.9 and 44.3 degrees at 20 uA and
-   meets every loop row at the three corners. The ground current at
-   0.1 mA rose from 117.3 to 137.7 uA at tt (``iq``). The other figures
-   held or improved slightly at their worst corners (``signoff sim`` of
-   each, before the change from the clean-clone run of a3fc1cb):
+   Fix: C_c is 2.5 pF (40.8 x 40.8 um). From the runs at fast_hot, the 20
+   uA row and the 10 mA gain margin leave C_c an estimated window of 2.16
+   to 2.72 pF. 2.35 and 2.4 pF, nearer its middle, stopped self-test
+   transients (see "Self-test transients stopped near the rise of BGOOD"),
+   and 2.25 pF leaves the 20 uA row only 1.2 degrees. Every loop row holds
+   at the three corners, with the least headroom in the 10 mA gain margin
+   (10.9 dB) and the 20 uA phase margin (44.5 degrees), both at fast_hot.
+   The conveyor's follower loop kept 58.8, 57.3 and 60.7 degrees
+   (``xloop``, 61.3, 59.9 and 63.1 before). The other figures at their
+   worst corners (``signoff sim`` of each, before the change from the
+   clean-clone run of a3fc1cb):
 
    ================================ ============ ============ ===========
    Figure                           Corner       Before       After
    ================================ ============ ============ ===========
-   PSRR at 100 kHz (dB)             fast_hot     36.84        36.84
-   Load step undershoot (mV)        fast_hot     123.7        123.2
-   Load step settling error (mV)    slow_cold    3.98         3.94
-   Release peak (V)                 fast_hot     1.471        1.465
-   Release settling error (mV)      slow_cold    4.27         4.23
-   Start-up settling (us)           slow_cold    18.52        18.53
-   Output noise (uVrms)             tt           149.3        149.3
+   PSRR at 100 kHz (dB)             fast_hot     36.84        36.86
+   Load step undershoot (mV)        fast_hot     123.7        124.9
+   Load step settling error (mV)    slow_cold    3.98         4.02
+   Release peak (V)                 fast_hot     1.471        1.458
+   Release settling error (mV)      slow_cold    4.27         4.34
+   Start-up settling (us)           slow_cold    18.52        18.55
+   Ground current (uA)              tt           117.3        117.3
    ================================ ============ ============ ===========
+
+   The undershoot and the two settling errors are slightly worse, by 1.2 mV
+   and by 0.04 and 0.07 mV, far inside their rows. ``selftest`` and
+   ``selftest_pullup`` pass at every corner with no load and with 0.1 mA,
+   ``startup`` settles in 17.5, 18.5 and 16.6 us, and ``func`` reads
+   3.7 mV at tt.
+
+Minimum load on VOUT hid the pull-up fault
+   A 20 uA minimum load in ``sfbuf`` met every loop row (44.3 degrees at
+   20 uA at fast_hot, see "Phase margin at 20 uA below 40 degrees at fast
+   and hot"), but ``selftest_pullup`` at slow_cold with 0.1 mA of external
+   load no longer reported FAIL. With six 10 kOhm units, and with a 10 uA
+   load of one 120 kOhm rppd, the sequence had latched no result by 35.5 us
+   (``fail_flag`` 0), so the faulty VOUT read inside the window at code 0.
+   With one 60 kOhm rppd the run stopped with "timestep too small" at
+   7.6 us. The same bench without the load reports FAIL (``signoff sim`` of
+   ``selftest_pullup --corner slow_cold --at iload=1e-4`` for each).
+
+   Cause: with the pull-up fault the pass device is off, and VOUT settles
+   where the rhigh's current meets the loads. At slow_cold with 0.1 mA that
+   point lies only 5.5 mV above the upper threshold (see "Pull-up fault
+   missed at -40 C with 0.1 mA of external load"), and the ladder runs
+   there gave about 5 mV less for every microampere of added load.
+
+   Fix: no minimum load. The 20 uA margin is taken from C_c instead.
+
+Self-test transients stopped near the rise of BGOOD
+   Three changes that met the loop rows stopped a self-test transient with
+   "timestep too small" (``signoff sim`` of each bench at its own corner
+   and load):
+
+   ==================== =================== ========= ====== ==========
+   Change               Bench               Corner    Load   Stopped at
+   ==================== =================== ========= ====== ==========
+   C_c 2.4 pF           ``selftest``        slow_cold none   7.58 us
+   C_c 2.35 pF          ``selftest_pullup`` tt        0.1 mA 6.47 us
+   60 kOhm minimum load ``selftest_pullup`` slow_cold 0.1 mA 7.59 us
+   ==================== =================== ========= ====== ==========
+
+   VIN was still ramping, and the times lie close to the rise of BGOOD in
+   ``biasstart`` (6.43 us at tt and 7.52 us at slow_cold, extracted, in
+   "Extracted bias at zero current in operating points at slow_cold"). With
+   C_c of 2.0, 2.25 and 2.5 pF every self-test run completed (2.0 pF in
+   the clean-clone run of a3fc1cb, 2.25 pF for ``selftest_pullup`` at every
+   corner and ``selftest`` at tt and slow_cold, 2.5 pF for both at every
+   corner, each with no load and with 0.1 mA). ngspice named no node, and
+   the cause is not found. C_c is 2.5 pF, and a change of C_c must be
+   followed by both self-test benches at every corner.

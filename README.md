@@ -72,9 +72,9 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cell
 | `bias` | Beta-multiplier reference on rppd with a start-up that turns itself off, three 5 uA outputs and the BGOOD flag. The start-up switch, its hysteresis device and the BGOOD pull-down are cascoded, so no gate sees more than 3.3 V at VIN 3.6 V |
 | `ccii` | Conveyor: PMOS input pair on Y and XS (the sense of X), class-AB X stage (common-gate device with its source at X over a 15 uA fixed sink, and a driven sink that idles near 1 uA under a translinear control and sinks up to 50 uA, its current returned into the fold node), folded-cascode Z output with a cascoded 25 uA NMOS sink, C_Z of 2.4 pF, and the Z clamp with a bounded release while BGOOD is low |
 | `reffilter` | 50 kOhm rppd and 20 pF cap_cmim between VREF and the conveyor's Y input, so that a reference arriving after start-up does not make VOUT overshoot |
-| `sfbuf` | PMOS source follower to the pass gate, with a current that rises with load from the pass replica, a class-B boost on fast output dips, the pass-gate clamp, and a 20 uA minimum load on VOUT |
+| `sfbuf` | PMOS source follower to the pass gate, with a current that rises with load from the pass replica, a class-B boost on fast output dips, and the pass-gate clamp |
 | `pass` | sg13_hv_pmos pass device, 800/0.45 um, with a 1:800 replica |
-| `divider` | R1 = R2 = 60 kOhm in matched 10 kOhm rppd units, C_c = 2 pF across R1 |
+| `divider` | R1 = R2 = 60 kOhm in matched 10 kOhm rppd units, C_c = 2.5 pF across R1 |
 | `ladder` | rppd ladder 189 : 20 : 190 with taps T114 and T126, switched off while the test is off |
 | `wcomp` | Two clocked comparators of the taps against VREF, with continuous preamplifiers |
 | `sink` | Three binary-weighted NMOS sinks, full scale 10 mA, with an LSB taken from VREF across rppd |
