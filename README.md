@@ -78,7 +78,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cell
 | `reffilter` | 50 kOhm rppd and 20 pF cap_cmim between VREF and the conveyor's Y input, so that a reference arriving after start-up does not make VOUT overshoot |
 | `sfbuf` | PMOS source follower to the pass gate, with a current that rises with load from the pass replica, a class-B boost on fast output dips, and the pass-gate clamp |
 | `pass` | sg13_hv_pmos pass device, 800/0.45 um, with a 1:800 replica |
-| `divider` | R1 = R2 = 60 kOhm in matched 10 kOhm rppd units, C_c = 2 pF across R1 |
+| `divider` | R1 = R2 = 60 kOhm in matched 10 kOhm rppd units, C_c = 2.5 pF across R1 |
 | `ladder` | rppd ladder 189 : 20 : 190 with taps T114 and T126, switched off while the test is off |
 | `wcomp` | Two clocked comparators of the taps against VREF, with continuous preamplifiers |
 | `sink` | Three binary-weighted NMOS sinks, full scale 10 mA, with an LSB taken from VREF across rppd |
