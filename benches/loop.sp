@@ -21,6 +21,14 @@ xdivider_i VOUT_I FB_I R2BOTTOM_I divider
 xsfbuf_i Z_I PG_I VOUT_I VIN 0 ISENSE_I IBSF_I BGOOD_I sfbuf
 xpass_i PG_I VIN PD_I ISENSE_I pass
 
+* release boosts, each on a reference source of its own
+* On the shared Y the boost's input pair coupled one copy's VOUT into the other and moved
+* the 20 uA margin by 16 degrees, although the boost is off in every case that a row reads.
+vboostref_v YB_V 0 {vref}
+xrelease_v VOUT_V YB_V Z_V VIN 0 IBSF_V releaseboost
+vboostref_i YB_I 0 {vref}
+xrelease_i VOUT_I YB_I Z_I VIN 0 IBSF_I releaseboost
+
 * R2 moved for the level test: a series part raises it, a shunt lowers it
 rbottom_v R2BOTTOM_V 0 {rbottom}
 rshunt_v FB_V 0 {rshunt}

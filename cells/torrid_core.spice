@@ -14,4 +14,7 @@ xdivider VOUT FB VSS divider
 xsfbuf Z PG VOUT VIN VSS ISENSE IBSF BGOOD sfbuf
 xpass PG VIN VOUT ISENSE pass
 
+* boost of Z on a load release
+xrelease VOUT YF Z VIN VSS IBSF releaseboost
+
 .ends torrid_core
