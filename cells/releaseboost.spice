@@ -38,7 +38,11 @@ xsink S N1 VSS VSS sg13_hv_nmos w=2u l=1u ; 1 uA standing current
 xthresh D IBSF VIN VIN sg13_hv_pmos w=1.6u l=2u ; 2 uA threshold
 
 * blanking hold
-xhold H D VIN VIN sg13_hv_pmos w=2u l=0.5u ; charges the hold at once
+* The cascode keeps VIN off the gate-drain of xhold while the hold rests at VSS, and
+* the NMOS stops the hold near 2 V, so no gate of the hold path sees more than 3.3 V.
+xhold HP D VIN VIN sg13_hv_pmos w=2u l=0.5u ; charges the hold at once
+xholdc HN VB HP VIN sg13_hv_pmos w=2u l=0.5u ; cascode on the stack voltage
+xholdl HN IBSF H VSS sg13_hv_nmos w=2u l=0.5u ; limits the hold one VGS below IBSF
 xch H VSS cap_cmim w=18u l=18u ; 0.5 pF
 xleak H N1 VSS VSS sg13_hv_nmos w=1u l=1u ; 0.5 uA, releases the hold in about 1.5 us
 xblank O H VSS VSS sg13_hv_nmos w=2u l=0.5u ; shorts the rectifier while held
