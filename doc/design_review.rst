@@ -127,10 +127,13 @@ came from a later reading of the plan.
      - The load release from 10 to 0.1 mA in 1 us overshoots to about
        1.44 V at every corner.
      - high
-     - Open. Three boosts that inject a multiple of the driven sink's
-       excess into Z were tried. The class-AB law lifts the driven sink by
+     - Three boosts that inject a multiple of the driven sink's excess
+       into Z were tried first. The class-AB law lifts the driven sink by
        only 6 to 30% during a release, less than its spread at idle, so a
-       threshold that the release reaches is also reached at idle.
+       threshold that the release reaches is also reached at idle. The
+       ``releaseboost`` block now compares VOUT with the reference on a tap
+       of its own and mirrors up to 18 uA into Z above 1.24 V, blanked for
+       about 1.5 us after a fast fall so that it cannot drive the dip boost.
      - ``release`` at every corner (rows ``release_peak`` and
        ``release_settling``)
    * - T4

@@ -672,3 +672,59 @@ Divider fault drawn so that the output left regulation
    fails ``vout_accuracy_corners``, and the model bench still runs and moves
    its nominal level from 1.2035 to 1.1179 V (``signoff sim`` at tt with the
    fault's patch applied to a copy).
+
+Release boost and dip boost in oscillation
+   The first release boost mirrored up to 24 uA into Z above 1.245 V and had
+   no blanking. It held the load release to 1.293 V at typical, 1.300 V at
+   slow and cold and 1.292 V at fast and hot (``release``), but
+   ``selftest_pass`` read FAIL at fast and hot with both loads and at slow and
+   cold with no load. The figures are from ``signoff sim`` and from plain
+   ngspice runs of its decks, with ``ccii`` and ``bias`` extracted.
+
+   Cause: the sink's bits do not switch together at a code change, so for a
+   few tens of ns the load falls (1.25 mA from code 1 to 2, 3.75 mA from 3 to
+   4) and VOUT jumps well above 1.24 V, to 1.385 and 1.615 V at fast and hot
+   without the boost. The boost pushed Z up, VOUT then fell faster than the
+   dip boost's trip, the dip boost pulled Z down, and the two kept a 10 MHz
+   oscillation between 0.6 and 3.2 V. With the boost active the loop has no
+   margin: with VOUT held at 1.254 V by the shunt across R2, the ``loop`` deck
+   read 0.1 degrees at 1 mA and a gain margin of -8.9 dB at 20 uA at
+   typical. Half the gain (12 uA above 1.23 V) only moved the oscillation to
+   the code change from 3 to 4.
+
+   Fix: a fall detector like the dip boost's sense (1 pF on a common-gate
+   device, 1 uA against 2 uA, so it trips at 1 V/us) charges a 0.5 pF hold
+   that shorts the rectifier for about 1.5 us. With 24 uA the self-test then
+   passed, but at fast and hot with 0.1 mA the code-change spikes grew to
+   1.58 and 2.02 V. With 12 uA they stayed near the levels without the boost,
+   and the release reached 1.327 V at slow and cold (1.319 V with the
+   threshold at 1.235 V). The boost keeps 18 uA above 1.24 V.
+
+Release boost on the loop bench's shared reference
+   With the release boost's input pair on the shared Y of the two-copy
+   ``loop`` bench, the margins moved although the boost is off at 1.2 V. At
+   typical the 20 uA margin fell from 39.8 to 23.8 degrees and the 0.1 mA
+   margin from 61.4 to 44.0 degrees, and the 1 mA gain margin read -20.7 dB
+   at fast and hot.
+
+   Cause: the pair couples its tap of VOUT into Y through its gate
+   capacitance. In the core that node is the reference filter's 20 pF, but on
+   the bench both copies share Y behind 10 kOhm, and the current-injection
+   copy's large VOUT swing reaches the other copy (design review U1).
+
+   Fix: each copy's boost takes its reference from a source of its own. With
+   the first boost the margins at typical then read 61.5, 40.3, 46.5 and 77.1
+   degrees at 0.1 mA, 20 uA, 1 mA and 10 mA, against 61.4, 39.8, 46.5 and
+   77.1 degrees without the boost.
+
+Blanking hold with VIN across a gate
+   The first blanking hold charged its 0.5 pF straight from VIN through a
+   PMOS driven by the fall detector. At rest that gate sits at VIN and the
+   hold at VSS, so ``gates`` read 3.464 V from gate to drain at fast and hot,
+   against 3.3 V.
+
+   Fix: a PMOS cascode with its gate on the stack voltage keeps the charging
+   device's drain near 1.5 V at rest, and an NMOS with its gate on IBSF
+   stops the hold near 2 V, so the blanking switch sees no more than that.
+   ``gates`` then read 3.252 V at fast and hot, on the rectifier mirror
+   ``xrectm``.

@@ -74,6 +74,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cell
 | `reffilter` | 50 kOhm rppd and 20 pF cap_cmim between VREF and the conveyor's Y input, so that a reference arriving after start-up does not make VOUT overshoot |
 | `sfbuf` | PMOS source follower to the pass gate, with a current that rises with load from the pass replica, a class-B boost on fast output dips, and the pass-gate clamp |
 | `pass` | sg13_hv_pmos pass device, 800/0.45 um, with a 1:800 replica |
+| `releaseboost` | Comparator of a 1 uA rhigh tap of VOUT against the filtered reference. Above 1.24 V its current above balance is mirrored into Z (at most 18 uA), so the pass device turns off in step with a load release. A fall detector like the dip boost's sense holds it off for about 1.5 us after VOUT falls faster than 1 V/us. It draws about 5 uA from VIN |
 | `divider` | R1 = R2 = 60 kOhm in matched 10 kOhm rppd units, C_c = 2 pF across R1 |
 | `ladder` | rppd ladder 189 : 20 : 190 with taps T114 and T126, switched off while the test is off |
 | `wcomp` | Two clocked comparators of the taps against VREF, with continuous preamplifiers |
