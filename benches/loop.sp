@@ -19,6 +19,9 @@ xdivider VOUT FB R2BOTTOM divider
 xsfbuf Z PG VOUT VIN 0 ISENSE IBSF BGOOD sfbuf
 xpass PG VIN PD ISENSE pass
 
+* release boost, off at every regulated level, wired as in torrid_core
+xrelease VOUT YF Z VIN 0 IBSF releaseboost
+
 * R2 moved for the level test: a series part raises it, a shunt lowers it
 rbottom R2BOTTOM 0 {rbottom}
 rshunt FB 0 {rshunt}
