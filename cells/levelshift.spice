@@ -88,5 +88,9 @@ cwca CA VSS 2f
 cwcb CB VSS 2f
 cwea EA VSS 2f
 cweb EB VSS 2f
+* BGOOD copy, with its keeper's flip near the rise of BGOOD. Left bare, that flip stopped
+* the self-test transient with "timestep too small" at slow_cold.
+cwbglr BGLR VSS 5f
+cwbgn BGN VSS 5f
 
 .ends levelshift

@@ -6,7 +6,9 @@ requirements and the plan. Each finding below was worked by hand from the
 plan's own numbers. The table keeps the failing case, its severity, the fix
 that went into the design, and the bench that covers it. T1 to T5 come from
 the review after the first transistor build. A second set of cases (S1 to S4)
-came from a later reading of the plan.
+came from a later reading of the plan. U1 to U5 come from the third review,
+which read the netlists, benches and waveforms of the design with ``ccii``
+and ``bias`` extracted and probed copies of the bench decks.
 
 .. list-table::
    :header-rows: 1
@@ -203,3 +205,65 @@ came from a later reading of the plan.
        rail has a small permanent bleed.
      - ``wcomp`` figure ``vgs_max_v`` at the fast corner (test block only,
        with TEST low, where the rail is highest)
+   * - U1
+     - ``loop`` wired two copies of the regulator for Tian's method, both
+       with Y from one 10 kOhm reference. The current-injected copy's output
+       swing reached the other copy through Y, and the combined loop gain
+       showed a false peak near 18 MHz at 1 mA, with gain margins of 4.4 to
+       5.4 dB.
+     - high
+     - ``loop`` measures one copy of the core with the voltage and the
+       current injection in two AC runs, and takes Y through the core's own
+       ``reffilter``. The design failure entries that blamed the circuit give
+       the measured cause (Design failures, "Loop bench copies coupled
+       through their shared reference").
+     - The measurement test
+       ``test_loop_margin_with_the_tap_coupled_into_the_reference``, whose
+       stand-in couples its tap into Y through 2 pF, and ``loop`` at every
+       corner. On 2ad7639 (``signoff sim``, extracted) every loop row is met
+       at the three corners, with the least headroom in the 10 mA and 1 mA
+       gain margins (10.7 and 10.9 dB at fast_hot), and the R2 cases cross
+       over at 21.3 and 22.2 MHz against 22.6 MHz at tt.
+   * - U2
+     - The load release from 10 to 0.1 mA in 1 us peaked at 1.451 to
+       1.471 V, because the X current charges Z too slowly while the pass
+       device enters weak inversion.
+     - high
+     - ``releaseboost`` compares a tap of VOUT with the filtered reference
+       and mirrors up to 18 uA into Z above 1.24 V, and a fall detector
+       blanks it for about 1.5 us after a fast fall, so that it never
+       drives the dip boost (Design failures, "Release boost and dip boost
+       in oscillation").
+     - ``release`` at every corner: 1.299, 1.303 and 1.303 V at tt,
+       slow_cold and fast_hot on 2ad7639 (``signoff sim``, extracted);
+       ``loadstep``, ``startup``, ``iq``, ``selftest`` and
+       ``selftest_pullup`` at every corner.
+   * - U3
+     - At 10 mA the conveyor's NMOS bank reference chain gave 65% of the
+       output noise power (149 uVrms at tt), because its gate line drives
+       all eight sink units at once.
+     - medium
+     - The bank reference has four units instead of one, and a filter on
+       the gate line was tried and left out (Design failures, "Bank
+       reference noise on every sink" and "Filtered bank gate line").
+       ``noise`` prints the share of each block.
+     - ``noise`` (98.5 uVrms at tt on 2ad7639, the stretch row of 60 uVrms
+       still missed and listed), ``startup`` and ``biasstart`` at every
+       corner
+   * - U4
+     - PSRR at 100 kHz is 26.3 dB of loop gain plus 11.9 dB of
+       cancellation that the fast and hot corner partly loses, and at 1 MHz
+       the bias cell's path adds ripple.
+     - medium
+     - Recorded for the next supply-rejection work, with no change in this
+       design.
+     - ``psrr`` at every corner and at the crossings (37.1 dB at 100 kHz at
+       fast_hot on 2ad7639)
+   * - U5
+     - ``make`` with no target only built the sequencer, because the logic
+       rules were included ahead of the first rule.
+     - low
+     - The default goal is the whole regulator at typical (``make`` runs
+       ``func``), and ``make test`` installs the Debian packages that it
+       needs.
+     - ``make`` and ``make test`` in a fresh clone with an empty HOME

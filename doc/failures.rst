@@ -887,10 +887,25 @@ Self-test transients stopped near the rise of BGOOD
    C_c of 2.0, 2.25 and 2.5 pF every self-test run completed (2.0 pF in
    the clean-clone run of a3fc1cb, 2.25 pF for ``selftest_pullup`` at every
    corner and ``selftest`` at tt and slow_cold, 2.5 pF for both at every
-   corner, each with no load and with 0.1 mA). ngspice named no node, and
-   the cause is not found. C_c is 2.5 pF, and a change of C_c must be
-   followed by both self-test benches at every corner.
-=======
+   corner, each with no load and with 0.1 mA). With C_c of 2.5 pF, the
+   four-unit bank reference and the release boost together (2ad7639),
+   ``selftest`` at slow_cold with no load stopped again at 7.58 us.
+
+   Cause: the BGOOD copy in ``levelshift``. Its pass gate on the local rail
+   holds BGLR at VLR less one threshold, 0.70 V at slow_cold with VIN at
+   2.27 V, which is the trip point of the inverter that drives the keeper.
+   BGN therefore fell slowly through the trip point as VIN ramped, and the
+   keeper's flip, on two nodes that carried only device capacitance, was
+   the last thing that moved before the step collapsed (a plain ngspice run
+   of the same deck to 7.7 us with every node saved). Small changes
+   anywhere in the core moved the time steps there, which is why C_c seemed
+   to matter.
+
+   Fix: wire-load estimates of 5 fF on BGLR and BGN, as the other nodes of
+   the shifter carry. The same run then passed the flip, as did one with
+   the time step held to 2 ns and one without the release boost, each to
+   8.2 us.
+
 Release boost and dip boost in oscillation
    The first release boost mirrored up to 24 uA into Z above 1.245 V and had
    no blanking. It held the load release to 1.293 V at typical, 1.300 V at
@@ -930,10 +945,13 @@ Release boost on the loop bench's shared reference
    the bench both copies share Y behind 10 kOhm, and the current-injection
    copy's large VOUT swing reaches the other copy (design review U1).
 
-   Fix: each copy's boost takes its reference from a source of its own. With
-   the first boost the margins at typical then read 61.5, 40.3, 46.5 and 77.1
-   degrees at 0.1 mA, 20 uA, 1 mA and 10 mA, against 61.4, 39.8, 46.5 and
-   77.1 degrees without the boost.
+   Fix, first: each copy's boost took its reference from a source of its
+   own. With the first boost the margins at typical then read 61.5, 40.3,
+   46.5 and 77.1 degrees at 0.1 mA, 20 uA, 1 mA and 10 mA, against 61.4,
+   39.8, 46.5 and 77.1 degrees without the boost. Fix, kept: ``loop`` now
+   measures one copy (see "Loop bench copies coupled through their shared
+   reference"), and its boost takes the filtered reference YF as in the
+   core.
 
 Blanking hold with VIN across a gate
    The first blanking hold charged its 0.5 pF straight from VIN through a
