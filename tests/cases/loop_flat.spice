@@ -35,3 +35,8 @@ gpass VIN VOUT PG PGREF 1u
 vpgref PGREF 0 1.5
 risense ISENSE 0 1k
 .ends pass
+
+* release boost, never on here
+.subckt releaseboost VOUT YF Z VIN VSS IBSF
+rquiet Z VSS 1e15
+.ends releaseboost

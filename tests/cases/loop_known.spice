@@ -44,3 +44,8 @@ vpgref PGREF 0 1.5
 cout VOUT 0 10n
 risense ISENSE 0 1k
 .ends pass
+
+* release boost, never on here
+.subckt releaseboost VOUT YF Z VIN VSS IBSF
+rquiet Z VSS 1e15
+.ends releaseboost
