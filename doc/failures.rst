@@ -904,7 +904,9 @@ Self-test transients stopped near the rise of BGOOD
    Fix: wire-load estimates of 5 fF on BGLR and BGN, as the other nodes of
    the shifter carry. The same run then passed the flip, as did one with
    the time step held to 2 ns and one without the release boost, each to
-   8.2 us.
+   8.2 us. On 3ae0009, ``selftest`` and ``selftest_pullup`` then completed at
+   every corner with no load and with 0.1 mA, each reading its right
+   result (``signoff sim`` at each corner, extracted).
 
 Release boost and dip boost in oscillation
    The first release boost mirrored up to 24 uA into Z above 1.245 V and had
