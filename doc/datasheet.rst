@@ -48,14 +48,14 @@ its gain as long as the input resistor is large against the X impedance and
 the feedback resistor is small against the Z impedance. Here R1 (60 kOhm) is
 large against X (about 2 kOhm), and Z is at least 20 MOhm. The ``loop`` bench
 checks this at 10 mA with R2 changed so that VOUT sits at 1.10 V and at
-1.35 V. At tt the crossover stays at 10.72 and 10.86 MHz against 10.77 MHz
-with the nominal R2, and the phase margin at 77.3° and 77.9° against 77.1°
-(``signoff sim signoff/torrid_rail.toml loop --corner tt`` on commit 9119747).
+1.25 V. At tt the crossover stays at 22.2 and 21.3 MHz against 22.6 MHz with
+the nominal R2 (``loop`` in the clean-clone CI run of 3ab850f, extracted).
 
-A capacitor C_c of 2 pF across R1 adds a lead that carries the loop above the
+A capacitor C_c of 2.5 pF across R1 adds a lead that carries the loop above the
 output pole at heavy load. A class-B boost in the follower pulls the pass gate
-down on a fast output dip, and clamps hold Z and the pass gate at VIN until the
-bias reference asserts BGOOD.
+down on a fast output dip, and a release boost pushes Z up when VOUT rises
+above 1.24 V after a load release. Clamps hold Z and the pass gate at VIN
+until the bias reference asserts BGOOD.
 
 Pins
 ----
@@ -184,7 +184,7 @@ three corners, or its value at the one corner that the row names, and the
 Corner column says where it occurred.
 
 Every figure in the table comes from one run, ``make test`` in the clean-clone
-CI run (``.ci/run``) of commit a3fc1cb, which runs ``signoff run`` on
+CI run (``.ci/run``) of commit 3ab850f, which runs ``signoff run`` on
 ``signoff/torrid_rail.toml``, ``signoff/bias.toml`` and ``signoff/ccii.toml``.
 The two block rows of ``bias`` and ``ccii`` read the same in their own
 configurations. "Extracted" means the whole regulator or the named block with
@@ -204,48 +204,48 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Source
    * - Output error, whole circuit after start-up, 0.1 and 10 mA (``function``)
      - ≤ 36 mV
-     - 9.07 mV
+     - 8.77 mV
      - fast_hot
      - Extracted
    * - Output error over VIN 3.0 to 3.6 V and 0.1 to 10 mA, 30 mismatch samples (``vout_accuracy``)
      - ≤ 36 mV
-     - 16.8 mV
-     - tt, sample 1
+     - 20.8 mV
+     - tt, sample 22
      - Extracted
    * - Output error over VIN and load, nominal devices (``vout_accuracy_corners``)
      - ≤ 36 mV
-     - 9.07 mV
+     - 8.77 mV
      - fast_hot
      - Extracted
    * - Output error with TEST high from power-up, before code 0 (``function_test_high``)
      - ≤ 36 mV
-     - 11.9 mV
+     - 11.3 mV
      - fast_hot, no load
      - Extracted
    * - PSRR at 100 kHz, 10 mA (``psrr_100k``)
      - ≥ 26 dB
-     - 36.8 dB
+     - 37.1 dB
      - fast_hot
      - Extracted
    * - PSRR at 1 MHz, 10 mA, stretch (``psrr_1m``)
      - ≥ 15 dB
-     - 20.1 dB
-     - tt
+     - 30.0 dB
+     - slow_cold
      - Extracted
    * - Undershoot, 0.1 to 10 mA in 1 us (``undershoot``)
      - ≤ 180 mV
      - 124 mV
-     - fast_hot
+     - tt
      - Extracted
    * - Settling error from 3 us after the load step (``load_settling``)
      - ≤ 24 mV
-     - 3.98 mV
+     - 4.01 mV
      - slow_cold
      - Extracted
    * - Peak after the release 10 to 0.1 mA in 1 us (``release_peak``)
      - ≤ 1.32 V
-     - 1.471 V, **missed**
-     - fast_hot
+     - 1.303 V
+     - slow_cold
      - Extracted
    * - Settling error from 3 us after the release (``release_settling``)
      - ≤ 24 mV
@@ -254,52 +254,52 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Extracted
    * - Phase margin at 0.1 mA (``phase_margin_0m1``)
      - ≥ 45°
-     - 55.3°
+     - 63.3°
      - fast_hot
      - Extracted
    * - Phase margin at 10 mA (``phase_margin_10m``)
      - ≥ 45°
-     - 73.1°
-     - fast_hot
+     - 52.4°
+     - slow_cold
      - Extracted
    * - Phase margin at 20 uA, the load of sink code 0 (``phase_margin_20u``)
      - ≥ 40°
-     - 35.6°, **missed**
-     - fast_hot (39.8° at tt)
+     - 45.1°
+     - fast_hot
      - Extracted
    * - Phase margin at 1 mA (``phase_margin_1m``)
      - ≥ 35°
-     - 45.9°
-     - fast_hot
+     - 48.1°
+     - slow_cold
      - Extracted
    * - Phase margin at the sink's top code, 10.1 mA (``phase_margin_top_code``)
      - ≥ 35°
-     - 73.4°
-     - fast_hot
+     - 52.5°
+     - slow_cold
      - Extracted
    * - Gain margin at 20 uA (``gain_margin_20u``)
      - ≥ 10 dB
-     - 16.4 dB
+     - 28.6 dB
      - slow_cold
      - Extracted
    * - Gain margin at 0.1 mA (``gain_margin_0m1``)
      - ≥ 10 dB
-     - 9.27 dB, **missed**
+     - 19.6 dB
      - slow_cold
      - Extracted
    * - Gain margin at 1 mA (``gain_margin_1m``)
      - ≥ 10 dB
-     - 4.41 dB, **missed**
+     - 10.9 dB
      - fast_hot
      - Extracted
    * - Gain margin at 10 mA (``gain_margin_10m``)
      - ≥ 10 dB
-     - 13.1 dB
+     - 10.7 dB
      - fast_hot
      - Extracted
    * - Phase margin of the conveyor's Y-to-X loop (``xbuffer_stability``)
      - ≥ 45°
-     - 59.9°
+     - 57.9°
      - slow_cold
      - Extracted ``ccii``
    * - Conveyor X sink over quiescent current (``x_sink_ratio``)
@@ -319,12 +319,12 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Extracted ``ccii``
    * - Start-up settling from a 10 us VIN ramp (``startup_settling``)
      - ≤ 20 us
-     - 18.5 us
+     - 18.6 us
      - slow_cold
      - Extracted
    * - Start-up peak (``startup_peak``)
      - ≤ 1.32 V
-     - 1.217 V
+     - 1.215 V
      - fast_hot
      - Extracted
    * - Reference start-up to 90% (``bias_startup``)
@@ -334,12 +334,12 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Extracted ``bias``
    * - Ground current at 0.1 mA, TEST low (``ground_current``)
      - ≤ 150 uA
-     - 117.3 uA
+     - 138.2 uA
      - tt
      - Extracted
    * - Largest gate voltage in the core at VIN 3.6 V (``gate_voltage_core``)
      - ≤ 3.3 V
-     - 3.22 V
+     - 3.25 V
      - fast_hot
      - Extracted
    * - Largest gate voltage in the test block at VIN 3.6 V (``gate_voltage``)
@@ -374,12 +374,12 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Schematic
    * - Output noise 10 Hz to 100 kHz at 10 mA, stretch (``output_noise``)
      - ≤ 60 uVrms
-     - 167 uVrms, **missed**
-     - fast_hot
+     - 111 uVrms, **missed**
+     - fast_hot (98.5 at tt)
      - Extracted
    * - Model against transistors, PSRR at 100 kHz (``model_psrr_agreement``)
      - ≤ 3 dB
-     - 0.008 dB
+     - 0.50 dB
      - tt
      - Model and extracted
    * - Sequencer testbench failures (``sequencer_bench``)
@@ -420,41 +420,39 @@ same run:
      - slow_cold
      - fast_hot
    * - PSRR at 100 kHz, model (transistors)
-     - 38.21 (38.22) dB
-     - 36.99 (36.99) dB
-     - 36.84 (36.84) dB
+     - 39.05 (38.56) dB
+     - 38.05 (37.61) dB
+     - 37.33 (37.11) dB
    * - Output noise 10 Hz to 100 kHz, model (transistors)
-     - 149.2 (149.3) uVrms
-     - 135.8 (135.9) uVrms
-     - 167.0 (167.4) uVrms
+     - 98.5 (98.5) uVrms
+     - 87.9 (87.9) uVrms
+     - 111.5 (111.2) uVrms
    * - Conveyor share of the noise
-     - 147.4 uVrms
-     - 134.2 uVrms
-     - 164.9 uVrms
+     - 95.7 uVrms
+     - 85.3 uVrms
+     - 108.4 uVrms
    * - DC error mean and sigma, 1,000 draws
-     - 3.8 and 9.0 mV
-     - 4.2 and 8.5 mV
-     - 3.9 and 9.7 mV
+     - 3.9 and 6.9 mV
+     - 4.3 and 6.5 mV
+     - 4.0 and 7.3 mV
    * - Worst DC error, 1,000 draws (first 30 draws)
-     - 31.5 (21.7) mV
-     - 30.6 (21.6) mV
-     - 34.0 (22.9) mV
+     - 25.5 (16.7) mV
+     - 24.2 (16.7) mV
+     - 28.0 (17.6) mV
 
-The model's DC error is pessimistic against the ``dc`` bench, whose 30
-mismatch samples reach 16.8 mV at tt. The Z current imbalance, which the model
-takes from the block sigmas of the fold source and both sinks, gives most of
-its spread (8.7 mV of the 9.0 mV sigma at tt).
+The model leaves out the release boost, which is off at every regulated
+level. Its PSRR at 100 kHz is now 0.5 dB above the transistors' at tt,
+against at most 0.005 dB on 8654c77, before C_c grew to 2.5 pF and the
+boost was added. The cause of the change has not been traced. The model's
+worst DC error over its first 30 draws (16.7 mV at tt) is near the ``dc`` bench, whose 30 mismatch samples reach 20.8 mV at tt. The
+Z current imbalance, which the model takes from the block sigmas of the fold
+source and both sinks, gives most of its spread (6.5 mV of the 6.9 mV sigma
+at tt).
 
-Note the rows that are missed. The release peak is the velocity error of the
-integrating loop, because Z can only rise as fast as the X current charges it.
-No boost tried so far acts on a rising output without also acting at idle or
-against the dip boost. The gain margins at 0.1 and 1 mA are set by a notch and
-peak of the loop gain near 9 and 19 MHz. The phase margin at 20 uA, the load
-of sink code 0 and below the rated range, is 35.6° at fast_hot against the
-project's 40°. The output noise is a stretch row and gates nothing. It comes
-mostly from the conveyor's folded Z, and lowering it needs more current than
-the ground-current row allows. Every miss stands open with its reason in
-``signoff/pending``.
+The only row that is missed is the output noise, a stretch row that gates
+nothing. It comes mostly from the conveyor's folded Z. The four-unit bank
+reference brought it from 149 to 98.5 uVrms at tt, and the reason for what
+is left stands in ``signoff/pending``.
 
 Curves
 ------
@@ -480,11 +478,13 @@ VOUT for a load step from 0.1 to 10 mA in 1 us, and for the release from 10
 back to 0.1 mA in 1 us, at tt, slow_cold and fast_hot. The left panel shows the
 change from the 0.1 mA level with the 180 mV undershoot limit. VOUT rings
 for the first 0.3 us of the edge before the main dip. The right panel shows VOUT with the 1.32 V
-limit on the release peak, which is missed at every corner (1.451 V at tt,
-1.460 V at slow_cold and 1.471 V at fast_hot). The curves are from the
-extracted ``ccii`` and ``bias`` with the other blocks from their schematics,
-drawn by ``make curves`` on commit 06a1326 (bench ``load_curve`` of
-``doc/curves.toml``, which applies the stimulus of the ``release`` bench).
+limit on the release peak. The release boost holds the peak to 1.299 V at tt,
+1.303 V at slow_cold and 1.303 V at fast_hot. After the peak VOUT dips to
+1.184, 1.198 and 1.168 V about 0.15 us after the edge ends, and it settles
+within 24 mV well before 3 us. The curves are from the extracted ``ccii`` and
+``bias`` with the other blocks from their schematics, drawn by ``make
+curves`` on commit 3ab850f (bench ``load_curve`` of ``doc/curves.toml``,
+which applies the stimulus of the ``release`` bench).
 
 Start-up
 ~~~~~~~~
@@ -497,10 +497,9 @@ VOUT and BGOOD for a 10 us VIN ramp to the corner's supply (3.3 V at tt), with
 starts. The 1.32 V peak limit and the 20 us settling bound are marked. Early
 in the ramp BGOOD follows VIN until the start-up circuit pulls it low, and it
 is asserted once the reference runs and the start-up circuit has turned off. With
-VREF late at fast_hot, VOUT rises to about 0.8 V near 7 us and falls back
-before VREF arrives. The curves are from the extracted ``ccii`` and ``bias``
+VREF late, VOUT stays below 0.16 V (fast_hot) until VREF arrives. The curves are from the extracted ``ccii`` and ``bias``
 with the other blocks from their schematics, drawn by ``make curves`` on commit
-06a1326 (bench ``startup_curve``, the stimulus of the ``startup`` bench).
+3ab850f (bench ``startup_curve``, the stimulus of the ``startup`` bench).
 
 Output noise
 ~~~~~~~~~~~~
@@ -532,7 +531,7 @@ Layout
 .. image:: ccii_layout.png
    :alt: Drawn conveyor
 
-The bias reference (23,089 um²) and the conveyor (84,630 um²), drawn by
+The bias reference (23,089 um²) and the conveyor (92,744 um²), drawn by
 ``layout/bias.py`` and ``layout/ccii.py`` from the kit's PCells and pictured
 by ``layout/plot.py``. Both pass the kit's DRC deck and LVS in
 ``signoff run signoff/bias.toml`` and ``signoff run signoff/ccii.toml``.

@@ -93,7 +93,7 @@ def plot_load(folder, output):
     step.set_ylabel("VOUT change from the 0.1 mA level (mV)", fontsize=7)
 
     release.axhline(PEAK_LIMIT, color="black", linestyle="--", linewidth=0.8)
-    release.text(8.8, PEAK_LIMIT + 0.006, "1.32 V limit (missed)", fontsize=7, ha="right")
+    release.text(8.8, PEAK_LIMIT + 0.006, "1.32 V limit", fontsize=7, ha="right")
     release.set_ylim(1.15, 1.5)
     release.set_title("10 to 0.1 mA in 1 us", fontsize=8)
     release.set_xlabel("time from the release (us)", fontsize=7)
