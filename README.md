@@ -50,7 +50,7 @@ Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit 
 | Sequencer setup and hold slack at 10 MHz, 5% derate (OpenROAD flow) | ≥ 0 ns | 78.8 ns setup, 0.126 ns hold | slow and fast Liberty corners |
 | Sequencer route and DRC violations | 0 | 0 | routed block |
 
-The same run holds the project's own rows, and every one is met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the phase margins at 20 uA (45.1° at fast_hot), 1 mA (48.1°) and the sink's top code (52.5°), the gain margins at 20 uA (28.6 dB), 0.1 mA (19.6 dB), 1 mA (10.9 dB at fast_hot) and 10 mA (10.7 dB at fast_hot), the load-release peak (1.303 V at slow_cold) and settling (4.3 mV), the `dc` sweep over supply and load (8.8 mV), VOUT with TEST high from power-up (11.3 mV), the gate voltages of the core (3.25 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples at each corner, and the sink's full scale (9.17 to 10.89 mA). The loop figures come from the `loop` bench on one copy of the core, with the voltage and the current injection in two AC runs (Design failures, "Loop bench copies coupled through their shared reference"). The four planted faults (a bias core unit on VSS, caught by LVS; the ladder taps swapped, caught by `window_comparator`; PASS latched without the last sample, caught by `sequencer_bench`; a seventh unit in the divider's lower leg, caught by `vout_accuracy_corners`) were each caught in the same run. `.ci/run` of 3ab850f passed in 42.0 minutes and 241 core-minutes of CPU time while two design jobs shared the 8 cores. That is over the 30 minutes and 150 core-minutes that CI must stay within, and on a machine with 2 cores it would come close to the 120-minute stop. A run of the same design with a first power-down added, on an otherwise idle machine, took 44.3 minutes and 284 core-minutes, so the cost is the design's own and not only the shared machine's, and `signoff/pending` lists it (`ci-time`). The `dc` mismatch samples at slow_cold and fast_hot run only in `make dc-corners` (`doc/crossings.rst` has their figures: 16.5 and 17.5 mV at worst).
+The same run holds the project's own rows, and every one is met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the phase margins at 20 uA (45.1° at fast_hot), 1 mA (48.1°) and the sink's top code (52.5°), the gain margins at 20 uA (28.6 dB), 0.1 mA (19.6 dB), 1 mA (10.9 dB at fast_hot) and 10 mA (10.7 dB at fast_hot), the load-release peak (1.303 V at slow_cold) and settling (4.3 mV), the `dc` sweep over supply and load (8.8 mV), VOUT with TEST high from power-up (11.3 mV), the gate voltages of the core (3.25 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples at each corner, and the sink's full scale (9.17 to 10.89 mA). The loop figures come from the `loop` bench on one copy of the core, with the voltage and the current injection in two AC runs (Design failures, "Loop bench copies coupled through their shared reference"). The four planted faults (a bias core unit on VSS, caught by LVS; the ladder taps swapped, caught by `window_comparator`; PASS latched without the last sample, caught by `sequencer_bench`; a seventh unit in the divider's lower leg, caught by `vout_accuracy_corners`) were each caught in the same run. `.ci/run` of 3ab850f passed in 42.0 minutes and 241 core-minutes of CPU time while two design jobs shared the 8 cores. That is over the 30 minutes and 150 core-minutes that CI must stay within, and on a machine with 2 cores it would reach the 120-minute stop. A run of the same design with a first power-down added, on an otherwise idle machine, took 44.3 minutes and 284 core-minutes, so the cost is the design's own and not only the shared machine's, and `signoff/pending` lists it (`ci-time`). The `dc` mismatch samples at slow_cold and fast_hot run only in `make dc-corners` (`doc/crossings.rst` has their figures: 16.5 and 17.5 mV at worst).
 
 ## Pins
 
