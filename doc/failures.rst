@@ -966,3 +966,37 @@ Blanking hold with VIN across a gate
    stops the hold near 2 V, so the blanking switch sees no more than that.
    ``gates`` then read 3.252 V at fast and hot, on the rectifier mirror
    ``xrectm``.
+
+Power-down pull-up chain stopped the core benches
+   A first power-down shifter held its default with ten 0.5/20 um PMOS
+   devices in series, their gates on VSS. ``dc`` and ``psrr`` at typical
+   then stopped in their power-up with "Transient op failed, timestep too
+   small" and every node at NaN, and twenty 0.5/10 um devices failed the
+   same way (``signoff sim`` at tt, extracted). A copy of the ``psrr`` deck
+   ran in 16 s with an ideal source in place of the shifter and in 17 s
+   with a 1 GOhm resistor in place of the chain (plain ngspice, operating
+   point only).
+
+   Cause: the chain's inner nodes are held only by the off currents of long
+   devices, which ngspice cannot follow while the operating-point transient
+   ramps every source.
+
+   Fix: two 0.5/10 um devices with their gates on the bleed diode, as in
+   the other shifters, after which ``dc``, ``psrr`` and ``powerdown`` ran at
+   typical. That power-down was not kept (``signoff/pending``, power-down).
+
+Trim first cut not kept
+   A first trim (one tapped 120 kOhm rppd chain, switches at 16 taps, four
+   up-shifters and a 4-to-16 decoder) kept every loop row, but the release
+   boost held codes +6 and +7 near 1.24 V (33.6 mV above code 0 at tt
+   against 36 mV), ngspice fell back to a transient operating point at every
+   code change, so the trim search needed about 105 core-minutes against
+   12, and the decoder raised ``func`` at tt from 346 to 440 s of CPU
+   (``signoff sim``, schematic for the trim blocks).
+
+   Cause: the boost's threshold is fixed to VOUT, not to the selected tap,
+   and a code change moves the decoder and switches in one step that
+   Newton's method does not follow (a larger iteration limit and gmin and
+   source stepping were tried).
+
+   Fix: none yet. Trim stays open in ``signoff/pending`` with these figures.
