@@ -1,7 +1,7 @@
 * regulation loop stability, Tian injection at the pass drain
 
-.param iload=10m rbottom=1m rshunt=1e12
-.param vdd=3.3 vref=0.6
+.param iload=10m rbottom=1m rshunt=1e12 sinkon=0
+.param vdd=3.3 vlogic=1.2 vref=0.6
 
 * supplies and reference
 vsupply VSUP 0 {vdd}
@@ -30,9 +30,20 @@ rshunt FB 0 {rshunt}
 vinject VOUT PD dc 0 ac 1
 iinject 0 PD dc 0 ac 0
 
-* resistive load, 1.2 V over the load current
+* output capacitor and a current-sink load
+* A digital block draws a current, so the load adds no conductance at VOUT. The sink
+* current is steered through a second diode from VSS while VOUT is low, so the load
+* cannot pull VOUT below ground during the power-up.
 xload VOUT 0 cap_cmim w=258u l=258u
-rload VOUT 0 {1.2/iload}
+dload VOUT LOAD steer
+dground 0 LOAD steer
+iload LOAD 0 {iload}
+.model steer d
+
+* self-test sink, at code 7 for its top-code case
+vlogic VDD12 0 {vlogic}
+vsinkcode SINKCODE 0 {sinkon*vlogic}
+xsink VOUT SINKCODE SINKCODE SINKCODE VREF 0 SINKCODE VIN VDD12 sink
 
 * take every operating point from a power-up
 * Newton, gmin and source stepping can settle in a wrong state of the start-up and
@@ -45,9 +56,11 @@ rload VOUT 0 {1.2/iload}
 set num_threads=1
 save v(VOUT) v(PD) i(vinject)
 
-* set up the cases: load, series R2 part, shunt across R2
+* set up the cases: load, self-test sink, series R2 part, shunt across R2
+* The top-code case draws 0.1 mA beside the sink at code 7.
 set names = ( light heavy min mid topcode r2high r2low )
-set loads = ( 100e-6 10e-3 20e-6 1e-3 10.1e-3 10e-3 10e-3 )
+set loads = ( 100e-6 10e-3 20e-6 1e-3 100e-6 10e-3 10e-3 )
+set sinks = ( 0 0 0 0 1 0 0 )
 set bottoms = ( 1e-3 1e-3 1e-3 1e-3 1e-3 12e3 1e-3 )
 set shunts = ( 1e12 1e12 1e12 1e12 1e12 1e12 240e3 )
 
@@ -57,6 +70,7 @@ optran 0 0 0 100n 30u 10u
 foreach k 1 2 3 4 5 6 7
   echo "case $names[$k]: $loads[$k] A"
   alterparam iload = $loads[$k]
+  alterparam sinkon = $sinks[$k]
   alterparam rbottom = $bottoms[$k]
   alterparam rshunt = $shunts[$k]
   reset

@@ -22,11 +22,14 @@ def figures(tmp_path, bench, standin, newton=False, **params):
 
 
 def known_loop(current):
-    """Loop gain of tests/cases/loop_known.spice with a resistive load, worked out by hand."""
+    """Loop gain of tests/cases/loop_known.spice with a current-sink load, worked out by hand.
+
+    The sink adds no conductance, so only the divider loads VOUT whatever the current.
+    """
     r1, rz, cz, gm = 60e3, 100e3, 0.1e-12, 0.1
     pole = 1 / (1e3 * 15.915494e-12)
     load = 10e-9 + OUTPUT_CAP
-    conductance = 1 / r1 + current / 1.2
+    conductance = 1 / r1
 
     def gain(f):
         s = 2j * math.pi * f
@@ -66,7 +69,7 @@ def coupled_loop(current, r2):
         lift = s * coupling * source / (1 + s * coupling * source)
         tap = (1 / r1) / (1 / r1 + 1 / r2 + 1 / follower + s * coupling - lift * (1 / follower + s * coupling))
         into_z = (1 - lift) * tap / follower
-        return into_z * rz / (1 + s * rz * cz) / (1 + s / pole) * gm / (current / 1.2 + s * load + (1 - tap) / r1)
+        return into_z * rz / (1 + s * rz * cz) / (1 + s / pole) * gm / (s * load + (1 - tap) / r1)
 
     crossover = brentq(lambda f: abs(gain(f)) - 1, 1e3, 1e9)
     inversion = brentq(lambda f: np.angle(-gain(f)), crossover, 1e9)
@@ -90,7 +93,7 @@ def test_loop_margin_after_a_full_turn_of_phase(tmp_path):
     r1, rz, cz, gm = 60e3, 100e3, 0.1e-12, 0.1
     pole, allpass = 1 / (1e3 * 15.915494e-12), 1e4
     for case, current in {"light": 100e-6, "heavy": 10e-3}.items():
-        conductance = 1 / r1 + current / 1.2
+        conductance = 1 / r1
 
         def gain(f):
             s = 2j * math.pi * f

@@ -49,3 +49,8 @@ risense ISENSE 0 1k
 .subckt releaseboost VOUT YF Z VIN VSS IBSF
 rquiet Z VSS 1e15
 .ends releaseboost
+
+* self-test sink, 10 mA with no conductance while EN is high
+.subckt sink VOUT CODE0 CODE1 CODE2 VREF VSS EN VIN VDD12
+gsink VOUT VSS EN VSS 8.333333m
+.ends sink
