@@ -145,9 +145,6 @@ xrzs4 SZS VSS VSS rppd w=1u l=156u ; unit
 xrzs5 SZS VSS VSS rppd w=1u l=156u ; unit
 xmzc Z VCN NZ VSS sg13_hv_nmos w=100u l=4u ng=10 ; L = 4 um for output resistance at 125 C
 
-* hold Z on VIN
-xcz Z VIN cap_cmim w=40u l=40u ; 2.4 pF, 37 degrees at 20 uA, fast and hot
-
 * clamp Z until BGOOD
 * xcm makes the clamp a Miller integrator once BGOOD rises. Z then falls at about
 * VSG/(xrg * xcm) of the clamp, near 0.6 V/us. The same path limits any later Z fall deeper

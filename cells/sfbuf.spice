@@ -26,8 +26,8 @@ xnstack1 N1 N1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ; reference for the 1 uA sink
 
 * boost sense, common gate on a capacitor from VOUT
 * the 2 uA threshold source beats the 1 uA in the sense device, so D rests at VIN in small signal
-* 2 pF trips the boost once VOUT falls faster than about 0.5 V/us
-xcb VOUT S cap_cmim w=36.5u l=36.5u ; 2 pF
+* 3 pF trips the boost once VOUT falls faster than about 0.33 V/us
+xcb VOUT S cap_cmim w=44.7u l=44.7u ; 3 pF
 xmb1 D VB S VSS sg13_hv_nmos w=2u l=1u ng=1 ; matches the diode stack
 xsink1 S N1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ; 1 uA standing current
 xthresh D IBSF VIN VIN sg13_hv_pmos w=1.6u l=2u ng=1 ; 2 uA threshold
@@ -39,6 +39,15 @@ xexcess D D VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 ; small and short for speed
 xexcessm E D VIN VIN sg13_hv_pmos w=8u l=0.5u ng=2 ; gain 4
 xboostd E E VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ; small and short for speed
 xboostm Z E VSS VSS sg13_hv_nmos w=10u l=0.5u ng=5 ; gain 5
+
+* C_Z, and the high-pass feed-forward from VOUT to Z
+* Below about 4 MHz K sits on VIN, so xcz holds Z on VIN and Z has no capacitance to a
+* quiet node, which would cost rejection at 100 kHz. Above it K floats, and xcz and xcf
+* carry VOUT into Z past the conveyor's X input, whose 1/gm in series with C_c lags
+* 45 degrees at the 10 mA crossover.
+xcz Z K cap_cmim w=40u l=40u ; 2.4 pF
+xcf K VOUT cap_cmim w=48.3u l=48.3u ; 3.5 pF
+xrk K VIN VSS rppd w=2u l=54.6u ; 7 kOhm
 
 * start-up clamp, holds the pass device off while BGOOD is low
 xclamp PG BGOOD VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1 ; beats the follower current by far

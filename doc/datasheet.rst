@@ -51,8 +51,13 @@ checks this at 10 mA with R2 changed so that VOUT sits at 1.10 V and at
 1.25 V. At tt the crossover stays at 22.2 and 21.3 MHz against 22.6 MHz with
 the nominal R2 (``loop`` in the clean-clone CI run of 3ab850f, extracted).
 
-A capacitor C_c of 2.5 pF across R1 adds a lead that carries the loop above the
-output pole at heavy load. A class-B boost in the follower pulls the pass gate
+A capacitor C_c of 2.5 pF across R1 adds the lead that carries the loop at
+light load. At heavy load the crossover lies above 20 MHz, where X (about
+2 kOhm) in series with C_c would lag, so the gain node's capacitor C_Z (2.4 pF)
+returns to VIN through 7 kOhm and takes 3.5 pF from VOUT at the same node.
+Below about 4 MHz Z sees only capacitance to VIN, which keeps the supply
+rejection, and above it the two capacitors carry VOUT straight into Z. A
+class-B boost in the follower pulls the pass gate
 down on a fast output dip, and a release boost pushes Z up when VOUT rises
 above 1.24 V after a load release. Clamps hold Z and the pass gate at VIN
 until the bias reference asserts BGOOD.

@@ -8,7 +8,8 @@ that went into the design, and the bench that covers it. T1 to T5 come from
 the review after the first transistor build. A second set of cases (S1 to S4)
 came from a later reading of the plan. U1 to U5 come from the third review,
 which read the netlists, benches and waveforms of the design with ``ccii``
-and ``bias`` extracted and probed copies of the bench decks.
+and ``bias`` extracted and probed copies of the bench decks. V1 came from
+loading the loop with current sinks.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +268,10 @@ and ``bias`` extracted and probed copies of the bench decks.
        ``func``), and ``make test`` installs the Debian packages that it
        needs.
      - ``make`` and ``make test`` in a fresh clone with an empty HOME
+   * - V1
+     - 10 mA from a current sink: C_c through X's 2.3 kOhm lags 45 degrees
+       at the crossover, leaving 19 to 22 degrees.
+     - high
+     - C_Z moved into a high-pass feed-forward carrying VOUT into Z above
+       4 MHz.
+     - ``loop`` with current-sink loads

@@ -1000,3 +1000,66 @@ Trim first cut not kept
    source stepping were tried).
 
    Fix: none yet. Trim stays open in ``signoff/pending`` with these figures.
+
+Phase margin at 10 mA lost with a current-sink load
+   The ``loop`` bench drew every load through a resistor of 1.2 V over the
+   load current. At 10 mA that resistor put 8.3 mS on VOUT and an output
+   pole near 13 MHz, half the crossover. With the loads drawn by current
+   sinks, as a digital block or the self-test's own sink draws them, the
+   bench gave 21.9, 20.8 and 19.4 degrees at 10 mA at tt, slow_cold and
+   fast_hot, 34.3, 34.9 and 30.8 degrees at the sink's top code, and 7.7,
+   8.1 and 6.0 dB of gain margin at 10 mA (``signoff sim`` of ``loop``,
+   ``ccii`` and ``bias`` extracted).
+
+   Cause: the conveyor's X input is a common-gate source at about 2.3 kOhm
+   (1/gm at 15 uA). In series with C_c it makes a pole near 26 MHz, right
+   at the 10 mA crossover. At 25 MHz the tap X moved with 0.75 of VOUT at
+   52 degrees, and VOUT to Z lagged 67 degrees where the C_c lead alone
+   would give none. The gate buffer added 20 degrees. A resistive load
+   hides this, because its pole takes only 60 of the 90 degrees.
+
+   Attempts, on a copy of the core with the schematic conveyor, a 10 mA
+   NMOS mirror sink and Tian's method as in ``loop`` (plain ngspice). The
+   margins are the least over tt, slow_cold and fast_hot, and the
+   undershoot and release peak come from a core-only copy of the load step
+   (0.1 to 10 mA and back in 1 us, tt and fast_hot):
+
+   ====================================================== ============ ============ ======== =========== =========
+   Change                                                 10 mA        20 uA        PSRR     Undershoot  Release
+   ====================================================== ============ ============ ======== =========== =========
+   none (C_c 2.5 pF, C_Z 2.4 pF to VIN)                   17.3         45.9         40.0 dB  122 mV      1.299 V
+   C_c 2.0 pF                                             31.2 (tt)    45.0 (tt)
+   C_c 2.0 pF and 2 pF from VOUT straight to Z            61.1         53.3         21.5 dB
+   R1 = R2 = 30 kOhm, C_c 1.0 to 1.5 pF                   39.7 to 44.3 16.1 to 23.1
+   series RC from Z to VIN, C_c 3.5 to 4.5 pF             33.4 to 50.5 36.8 to 50.2 39 dB
+   C_c into the Z sink cascode's source, 2 to 3.5 pF      11.3 to 28.8 38.7 to 59.0
+   common-gate device at 30 uA instead of 15 uA           29.3         45.5         38.6 dB
+   high-pass feed-forward beside C_Z, C_c 2.8 pF          51.6         43.0         39.8 dB  219 mV      1.340 V
+   C_Z itself in the high-pass feed-forward (kept)        49.1         55.3         40.5 dB  126 mV      1.292 V
+   ====================================================== ============ ============ ======== =========== =========
+
+   A capacitor from VOUT straight to Z carries the loop past X without a
+   resistor, but Z then has capacitance to a node that does not move with
+   VIN. Z must follow VIN for the pass gate to follow it, and what the
+   loop must supply for that grows with that capacitance, so PSRR at
+   100 kHz fell from 40 to 21.5 dB. A series RC to VIN holds PSRR but adds
+   its capacitance to Z below its corner, so the 20 uA crossover falls
+   towards the C_c zero and Z slews slower. A stronger common-gate device
+   costs 15 uA of ground current and gives 11 degrees. A high-pass
+   feed-forward added beside C_Z met every margin but added 2.5 pF to Z
+   during a 1 us edge, and the undershoot and release peak missed their
+   rows.
+
+   Fix: C_Z leaves the conveyor and becomes the Z side of the feed-forward
+   in ``sfbuf``. xcz (2.4 pF) from Z and xcf (3.5 pF) from VOUT meet at a
+   node K tied to VIN through 7 kOhm of rppd. Below about 4 MHz Z sees the
+   same capacitance to VIN as before, so rejection and slew are kept, and
+   above it K floats and the two capacitors carry VOUT into Z. The dip
+   boost's sense capacitor grew from 2 to 3 pF, which brings the
+   undershoot back to its earlier level. On the design with ``ccii`` and
+   ``bias`` extracted the 10 mA margin is 52.3, 55.0 and 51.2 degrees and
+   the top-code margin 59.3, 62.3 and 58.7 degrees at tt, slow_cold and
+   fast_hot, with no crossing of -180 degrees up to 1 GHz at 10 mA, and
+   the undershoot is 125.3 and 126.9 mV at tt and fast_hot (``signoff sim``).
+   PSRR at 1 MHz fell from about 30 to 19.1 and 22.0 dB at tt and fast_hot,
+   above its 15 dB stretch row.

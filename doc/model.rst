@@ -62,10 +62,10 @@ VIN reaches VOUT along three open-loop paths:
 
 The first term is the pass device's own feed-through with its gate held, the
 second is the gate buffer moving PG with VIN, and the third is the gain node:
-C_Z from Z to VIN, the VIN-to-Z transconductance of the conveyor and its bias
-(through the bias lines and the input pair's gate capacitance into the
-filtered Y node), and the small current that the gate buffer itself pushes
-into Z. The closed loop divides the sum by the loop:
+the VIN-to-Z transconductance of the conveyor and its bias (through the bias
+lines and the input pair's gate capacitance into the filtered Y node), and the
+current that the gate buffer pushes into Z, most of it through C_Z, which sits
+in the gate buffer and returns to VIN through its feed-forward node. The closed loop divides the sum by the loop:
 
 .. math::
 

@@ -52,7 +52,7 @@ rows = [
       rppd(65, 3, "VIN SPF"), rppd(65, 3, "VIN SPF"), rppd(65, 3, "VIN SPF"), rppd(65, 3, "VIN SPF"),
       rppd(65, 15, "VIN SCN"), rppd(65, 2, "VIN VIN"), Resistor("rhigh", 0.5, 62, 10, "BGOOD CLG")], None, None),
     ([pmos(18, 1, 18, "R R M"), pmos(1, 1, 1, "G DRIVE M")], "above", "M"),
-    ([Capacitor(40, "Z VIN"), Capacitor(40, "IBCC VIN"), Capacitor(19, "DRIVE VSS"), Capacitor(18, "VCP VIN"),
+    ([Capacitor(40, "IBCC VIN"), Capacitor(19, "DRIVE VSS"), Capacitor(18, "VCP VIN"),
       Capacitor(18, "VCN VSS"), Capacitor(23, "Z CLG")], None, None),
 ]
 ports = ["Y", "X", "XS", "Z", "VIN", "VSS", "IBCC", "BGOOD"]

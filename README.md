@@ -74,9 +74,9 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cell
 | Cell | Contents |
 |---|---|
 | `bias` | Beta-multiplier reference on rppd with a start-up that turns itself off, three 5 uA outputs and the BGOOD flag. The start-up switch, its hysteresis device and the BGOOD pull-down are cascoded, so no gate sees more than 3.3 V at VIN 3.6 V |
-| `ccii` | Conveyor: PMOS input pair on Y and XS (the sense of X), class-AB X stage (common-gate device with its source at X over a 15 uA fixed sink, and a driven sink that idles near 1 uA under a translinear control and sinks up to 50 uA, its current returned into the fold node), folded-cascode Z output with a cascoded 25 uA NMOS sink, C_Z of 2.4 pF, and the Z clamp with a bounded release while BGOOD is low |
+| `ccii` | Conveyor: PMOS input pair on Y and XS (the sense of X), class-AB X stage (common-gate device with its source at X over a 15 uA fixed sink, and a driven sink that idles near 1 uA under a translinear control and sinks up to 50 uA, its current returned into the fold node), folded-cascode Z output with a cascoded 25 uA NMOS sink, and the Z clamp with a bounded release while BGOOD is low |
 | `reffilter` | 50 kOhm rppd and 20 pF cap_cmim between VREF and the conveyor's Y input, so that a reference arriving after start-up does not make VOUT overshoot |
-| `sfbuf` | PMOS source follower to the pass gate, with a current that rises with load from the pass replica, a class-B boost on fast output dips, and the pass-gate clamp |
+| `sfbuf` | PMOS source follower to the pass gate, with a current that rises with load from the pass replica, a class-B boost on fast output dips, and the pass-gate clamp. C_Z (2.4 pF) runs from Z to a node that 7 kOhm ties to VIN and 3.5 pF couples to VOUT, so that above about 4 MHz VOUT reaches Z directly |
 | `pass` | sg13_hv_pmos pass device, 800/0.45 um, with a 1:800 replica |
 | `releaseboost` | Comparator of a 1 uA rhigh tap of VOUT against the filtered reference. Above 1.24 V its current above balance is mirrored into Z (at most 18 uA), so the pass device turns off in step with a load release. A fall detector like the dip boost's sense holds it off for about 1.5 us after VOUT falls faster than 1 V/us. It draws about 5 uA from VIN |
 | `divider` | R1 = R2 = 60 kOhm in matched 10 kOhm rppd units, C_c = 2.5 pF across R1 |
