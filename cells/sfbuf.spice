@@ -55,5 +55,7 @@ xclamp PG BGOOD VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1 ; beats the follower curr
 * wire-load estimates
 cwpg PG VSS 20f
 cwz Z VSS 5f
+cwk K VSS 10f
+cws S VSS 5f
 
 .ends sfbuf

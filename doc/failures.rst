@@ -1063,3 +1063,15 @@ Phase margin at 10 mA lost with a current-sink load
    the undershoot is 125.3 and 126.9 mV at tt and fast_hot (``signoff sim``).
    PSRR at 1 MHz fell from about 30 to 19.1 and 22.0 dB at tt and fast_hot,
    above its 15 dB stretch row.
+
+Self-test transient stopped after the feed-forward was added
+   With C_Z moved into ``sfbuf``, ``selftest`` at slow_cold with 0.1 mA
+   stopped at 32.7 us with "Timestep too small" (``signoff run``, ``ccii``
+   and ``bias`` extracted). The other five self-test runs passed.
+
+   Cause: the feed-forward node K and the dip boost's sense node S had no
+   wire-load estimate, so each was held only by device capacitance.
+
+   Fix: 10 fF on K and 5 fF on S, as on the buffer's other nodes. The
+   self-test then passed at all three corners with no load and with 0.1 mA
+   (``signoff sim`` of ``selftest``).
