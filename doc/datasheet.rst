@@ -48,8 +48,8 @@ its gain as long as the input resistor is large against the X impedance and
 the feedback resistor is small against the Z impedance. Here R1 (60 kOhm) is
 large against X (about 2 kOhm), and Z is at least 20 MOhm. The ``loop`` bench
 checks this at 10 mA with R2 changed so that VOUT sits at 1.10 V and at
-1.25 V. At tt the crossover stays at 22.2 and 21.3 MHz against 22.6 MHz with
-the nominal R2 (``loop`` in the clean-clone CI run of 3ab850f, extracted).
+1.25 V. At tt the crossover stays at 42.3 and 42.7 MHz against 42.0 MHz with
+the nominal R2 (``loop`` in the clean-clone CI run of 6a8d973, extracted).
 
 A capacitor C_c of 2.5 pF across R1 adds the lead that carries the loop at
 light load. At heavy load the crossover lies above 20 MHz, where X (about
@@ -189,7 +189,7 @@ three corners, or its value at the one corner that the row names, and the
 Corner column says where it occurred.
 
 Every figure in the table comes from one run, ``make test`` in the clean-clone
-CI run (``.ci/run``) of commit 3ab850f, which runs ``signoff run`` on
+CI run (``.ci/run``) of commit 6a8d973, which runs ``signoff run`` on
 ``signoff/torrid_rail.toml``, ``signoff/bias.toml`` and ``signoff/ccii.toml``.
 The two block rows of ``bias`` and ``ccii`` read the same in their own
 configurations. "Extracted" means the whole regulator or the named block with
@@ -214,8 +214,8 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Extracted
    * - Output error over VIN 3.0 to 3.6 V and 0.1 to 10 mA, 30 mismatch samples (``vout_accuracy``)
      - ≤ 36 mV
-     - 20.8 mV
-     - tt, sample 22
+     - 15.9 mV
+     - tt, sample 8
      - Extracted
    * - Output error over VIN and load, nominal devices (``vout_accuracy_corners``)
      - ≤ 36 mV
@@ -229,18 +229,18 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Extracted
    * - PSRR at 100 kHz, 10 mA (``psrr_100k``)
      - ≥ 26 dB
-     - 37.1 dB
+     - 37.6 dB
      - fast_hot
      - Extracted
    * - PSRR at 1 MHz, 10 mA, stretch (``psrr_1m``)
      - ≥ 15 dB
-     - 30.0 dB
+     - 17.2 dB
      - slow_cold
      - Extracted
    * - Undershoot, 0.1 to 10 mA in 1 us (``undershoot``)
      - ≤ 180 mV
-     - 124 mV
-     - tt
+     - 127 mV
+     - fast_hot
      - Extracted
    * - Settling error from 3 us after the load step (``load_settling``)
      - ≤ 24 mV
@@ -249,62 +249,62 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Extracted
    * - Peak after the release 10 to 0.1 mA in 1 us (``release_peak``)
      - ≤ 1.32 V
-     - 1.303 V
-     - slow_cold
+     - 1.295 V
+     - fast_hot
      - Extracted
    * - Settling error from 3 us after the release (``release_settling``)
      - ≤ 24 mV
      - 4.27 mV
      - slow_cold
      - Extracted
-   * - Phase margin at 0.1 mA (``phase_margin_0m1``)
+   * - Phase margin at 0.1 mA, current-sink load (``phase_margin_0m1``)
      - ≥ 45°
-     - 63.3°
+     - 88.3°
      - fast_hot
      - Extracted
-   * - Phase margin at 10 mA (``phase_margin_10m``)
+   * - Phase margin at 10 mA, current-sink load (``phase_margin_10m``)
      - ≥ 45°
-     - 52.4°
-     - slow_cold
+     - 51.2°
+     - fast_hot
      - Extracted
    * - Phase margin at 20 uA, the load of sink code 0 (``phase_margin_20u``)
      - ≥ 40°
-     - 45.1°
+     - 51.7°
      - fast_hot
      - Extracted
    * - Phase margin at 1 mA (``phase_margin_1m``)
      - ≥ 35°
-     - 48.1°
-     - slow_cold
+     - 51.3°
+     - tt
      - Extracted
-   * - Phase margin at the sink's top code, 10.1 mA (``phase_margin_top_code``)
+   * - Phase margin at the sink's top code beside 0.1 mA (``phase_margin_top_code``)
      - ≥ 35°
-     - 52.5°
-     - slow_cold
+     - 58.6°
+     - fast_hot
      - Extracted
    * - Gain margin at 20 uA (``gain_margin_20u``)
      - ≥ 10 dB
-     - 28.6 dB
-     - slow_cold
+     - 70.9 dB
+     - fast_hot
      - Extracted
    * - Gain margin at 0.1 mA (``gain_margin_0m1``)
      - ≥ 10 dB
-     - 19.6 dB
-     - slow_cold
+     - no crossing
+     - every corner
      - Extracted
    * - Gain margin at 1 mA (``gain_margin_1m``)
      - ≥ 10 dB
-     - 10.9 dB
-     - fast_hot
+     - no crossing
+     - every corner
      - Extracted
    * - Gain margin at 10 mA (``gain_margin_10m``)
      - ≥ 10 dB
-     - 10.7 dB
-     - fast_hot
+     - no crossing
+     - every corner
      - Extracted
    * - Phase margin of the conveyor's Y-to-X loop (``xbuffer_stability``)
      - ≥ 45°
-     - 57.9°
+     - 57.8°
      - slow_cold
      - Extracted ``ccii``
    * - Conveyor X sink over quiescent current (``x_sink_ratio``)
@@ -329,7 +329,7 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Extracted
    * - Start-up peak (``startup_peak``)
      - ≤ 1.32 V
-     - 1.215 V
+     - 1.214 V
      - fast_hot
      - Extracted
    * - Reference start-up to 90% (``bias_startup``)
@@ -384,7 +384,7 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Extracted
    * - Model against transistors, PSRR at 100 kHz (``model_psrr_agreement``)
      - ≤ 3 dB
-     - 0.50 dB
+     - 0.51 dB
      - tt
      - Model and extracted
    * - Sequencer testbench failures (``sequencer_bench``)
@@ -413,6 +413,9 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - no corner
      - Routed block
 
+A gain margin of "no crossing" means that the loop phase stays above -180
+degrees up to 1 GHz, which ``loop`` prints as 999 dB.
+
 The model bench prints the model's own figures beside the transistors' in the
 same run:
 
@@ -425,9 +428,9 @@ same run:
      - slow_cold
      - fast_hot
    * - PSRR at 100 kHz, model (transistors)
-     - 39.05 (38.56) dB
-     - 38.05 (37.61) dB
-     - 37.33 (37.11) dB
+     - 39.56 (39.04) dB
+     - 38.60 (38.15) dB
+     - 37.83 (37.60) dB
    * - Output noise 10 Hz to 100 kHz, model (transistors)
      - 98.5 (98.5) uVrms
      - 87.9 (87.9) uVrms
@@ -446,10 +449,10 @@ same run:
      - 28.0 (17.6) mV
 
 The model leaves out the release boost, which is off at every regulated
-level. Its PSRR at 100 kHz is now 0.5 dB above the transistors' at tt,
+level. Its PSRR at 100 kHz is 0.5 dB above the transistors' at tt,
 against at most 0.005 dB on 8654c77, before C_c grew to 2.5 pF and the
 boost was added. The cause of the change has not been traced. The model's
-worst DC error over its first 30 draws (16.7 mV at tt) is near the ``dc`` bench, whose 30 mismatch samples reach 20.8 mV at tt. The
+worst DC error over its first 30 draws (16.7 mV at tt) is near the ``dc`` bench, whose 30 mismatch samples reach 15.9 mV at tt. The
 Z current imbalance, which the model takes from the block sigmas of the fold
 source and both sinks, gives most of its spread (6.5 mV of the 6.9 mV sigma
 at tt).
@@ -483,12 +486,12 @@ VOUT for a load step from 0.1 to 10 mA in 1 us, and for the release from 10
 back to 0.1 mA in 1 us, at tt, slow_cold and fast_hot. The left panel shows the
 change from the 0.1 mA level with the 180 mV undershoot limit. VOUT rings
 for the first 0.3 us of the edge before the main dip. The right panel shows VOUT with the 1.32 V
-limit on the release peak. The release boost holds the peak to 1.299 V at tt,
-1.303 V at slow_cold and 1.303 V at fast_hot. After the peak VOUT dips to
-1.184, 1.198 and 1.168 V about 0.15 us after the edge ends, and it settles
+limit on the release peak. The release boost holds the peak to 1.291 V at tt,
+1.294 V at slow_cold and 1.295 V at fast_hot. After the peak VOUT dips to
+1.190, 1.207 and 1.191 V about 0.2 us after the edge ends, and it settles
 within 24 mV well before 3 us. The curves are from the extracted ``ccii`` and
 ``bias`` with the other blocks from their schematics, drawn by ``make
-curves`` on commit 3ab850f (bench ``load_curve`` of ``doc/curves.toml``,
+curves`` on commit 6a8d973 (bench ``load_curve`` of ``doc/curves.toml``,
 which applies the stimulus of the ``release`` bench).
 
 Start-up
@@ -502,9 +505,9 @@ VOUT and BGOOD for a 10 us VIN ramp to the corner's supply (3.3 V at tt), with
 starts. The 1.32 V peak limit and the 20 us settling bound are marked. Early
 in the ramp BGOOD follows VIN until the start-up circuit pulls it low, and it
 is asserted once the reference runs and the start-up circuit has turned off. With
-VREF late, VOUT stays below 0.16 V (fast_hot) until VREF arrives. The curves are from the extracted ``ccii`` and ``bias``
+VREF late, VOUT stays below 0.19 V (slow_cold) until VREF arrives. The curves are from the extracted ``ccii`` and ``bias``
 with the other blocks from their schematics, drawn by ``make curves`` on commit
-3ab850f (bench ``startup_curve``, the stimulus of the ``startup`` bench).
+6a8d973 (bench ``startup_curve``, the stimulus of the ``startup`` bench).
 
 Output noise
 ~~~~~~~~~~~~
