@@ -26,8 +26,10 @@ xnstack1 N1 N1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ; reference for the 1 uA sink
 
 * boost sense, common gate on a capacitor from VOUT
 * the 2 uA threshold source beats the 1 uA in the sense device, so D rests at VIN in small signal
-* 3 pF trips the boost once VOUT falls faster than about 0.33 V/us
-xcb VOUT S cap_cmim w=44.7u l=44.7u ; 3 pF
+* 10 pF trips the boost once VOUT falls faster than about 0.1 V/us. With fast devices and
+* wcs rppd and cap_cmim, a 0.1 to 10 mA edge of 1 us pulls VOUT down by about 0.24 V over
+* the edge, and a boost that tripped only above 0.33 V/us let the dip reach 240 mV.
+xcb VOUT S cap_cmim w=81.6u l=81.6u ; 10 pF
 xmb1 D VB S VSS sg13_hv_nmos w=2u l=1u ng=1 ; matches the diode stack
 xsink1 S N1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ; 1 uA standing current
 xthresh D IBSF VIN VIN sg13_hv_pmos w=1.6u l=2u ng=1 ; 2 uA threshold

@@ -9,7 +9,8 @@ the review after the first transistor build. A second set of cases (S1 to S4)
 came from a later reading of the plan. U1 to U5 come from the third review,
 which read the netlists, benches and waveforms of the design with ``ccii``
 and ``bias`` extracted and probed copies of the bench decks. V1 came from
-loading the loop with current sinks.
+loading the loop with current sinks, V2 from the load step at the corner
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -275,3 +276,9 @@ loading the loop with current sinks.
      - C_Z moved into a high-pass feed-forward carrying VOUT into Z above
        4 MHz.
      - ``loop`` with current-sink loads
+   * - V2
+     - ff devices with wcs rppd and cap_cmim: VOUT falls too slowly to trip
+       the dip boost, and the 1 us step dips 239 to 241 mV.
+     - high
+     - Dip boost sense capacitor 10 pF, tripping near 0.1 V/us.
+     - ``loadstep`` at every crossing

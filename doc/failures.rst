@@ -1075,3 +1075,26 @@ Self-test transient stopped after the feed-forward was added
    Fix: 10 fF on K and 5 fF on S, as on the buffer's other nodes. The
    self-test then passed at all three corners with no load and with 0.1 mA
    (``signoff sim`` of ``selftest``).
+
+Undershoot above 180 mV with fast devices and wcs passives
+   The load step at the crossings of fast devices with wcs rppd and cap_cmim
+   dipped 238.9 mV at ``ff_wcs`` and 241.1 mV at ``ff_wcs_low`` (VIN 3.0 V),
+   against 108.4 mV at ``ss_bcs`` (``signoff sim`` of ``loadstep`` in the
+   crossings configuration, schematic).
+
+   Cause: during the 1 us edge Z must fall by about 0.9 V for the pass gate
+   to follow the load. After the first 0.2 us VOUT falls slower than the
+   0.33 V/us at which the dip boost's 3 pF sense capacitor trips, so Z is
+   moved only by the X current (the error over R1 and the current through
+   C_c) into the capacitance at Z. The dip that this needs grows with R1
+   times that capacitance, which is largest with wcs rppd and cap_cmim.
+
+   Attempts, on a core-only copy of the load step (plain ngspice, schematic
+   conveyor), undershoot at ``ff_wcs``: sense capacitor 5 pF 210.2 mV, 8 pF
+   162.1 mV, 10 pF 141.9 mV, 5 pF with 1.6 times the boost gain 198.4 mV.
+   The boost gain acts only once the boost has tripped, so the trip rate is
+   what sets the dip.
+
+   Fix: the sense capacitor is 10 pF, so the boost trips once VOUT falls
+   faster than about 0.1 V/us. The undershoot is 142.2 mV at ``ff_wcs`` and
+   146.8 mV at ``ff_wcs_low`` (``signoff sim``, crossings configuration).
