@@ -11,9 +11,10 @@ Run them with::
 
    make crossings
 
-This calls ``signoff run crossings/torrid_rail_crossings.toml``, which takes
-about 5 minutes of one core and leaves its tables in
-``build/signoff/torrid_rail_crossings/spec/``.
+This calls ``signoff run crossings/torrid_rail_crossings.toml``, which leaves
+its tables in ``build/signoff/torrid_rail_crossings/spec/``. The block benches
+take about 5 minutes of one core, and the load step adds one transient of the
+whole regulator at each crossing.
 
 Crossings
 ---------
@@ -51,6 +52,12 @@ Crossings
      - 3.6 V
      - 125 C
      - 1.32 V
+   * - ``ff_wcs_low``
+     - ff
+     - wcs
+     - 3.0 V
+     - 125 C
+     - 1.08 V
    * - ``sf``
      - sf
      - typical
@@ -88,6 +95,9 @@ Benches
    * - ``sink``
      - ``sink``
      - ``sink_full_scale_low`` and ``sink_full_scale_high``, code-7 current, 8.8 to 11.2 mA
+   * - ``ccii``, ``sfbuf``, ``divider`` (Z and the dip boost)
+     - ``loadstep``
+     - ``undershoot``, dip for a 0.1 to 10 mA step with 1 us edges, at most 180 mV, and ``load_settling``, at most 24 mV from 3 us after the edge
 
 Note that ``dc`` sweeps VIN over its whole range in every run, so its figure
 does not depend on the supply of the crossing. It takes the first point of
@@ -172,6 +182,45 @@ as in the earlier run of commit 447dd5c, before the bias start-up change, to
 the digits shown.
 
 The crossings were not run with the drawn ``ccii`` and ``bias`` extracted.
+
+Load step
+~~~~~~~~~
+
+The load step is the core's shortest bench that drives Z at full speed, and
+its dip grows with R1 times the capacitance at Z, so it is largest where fast
+transistors meet wcs rppd and cap_cmim. The figures below are from ``signoff
+sim`` of ``loadstep`` at each crossing in the crossings configuration, on the
+commit 68f88a8 (schematic, no block
+extracted). Both rows were met at every crossing. The block benches above were
+not run again on this design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ``loadstep.undershoot_mv`` (mV)
+     - ``loadstep.settle_err_mv`` (mV)
+   * - ``ss_cold_high``
+     - 88.2
+     - 4.18
+   * - ``ff_hot_low``
+     - 107.1
+     - 1.06
+   * - ``ss_bcs``
+     - 77.1
+     - 1.53
+   * - ``ff_wcs``
+     - 142.2
+     - 5.31
+   * - ``ff_wcs_low``
+     - 146.8
+     - 5.18
+   * - ``sf``
+     - 92.2
+     - 2.76
+   * - ``fs``
+     - 92.4
+     - 2.83
 
 Mismatch at the extreme corners
 -------------------------------
