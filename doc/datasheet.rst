@@ -49,7 +49,7 @@ the feedback resistor is small against the Z impedance. Here R1 (60 kOhm) is
 large against X (about 2 kOhm), and Z is at least 20 MOhm. The ``loop`` bench
 checks this at 10 mA with R2 changed so that VOUT sits at 1.10 V and at
 1.25 V. At tt the crossover stays at 42.3 and 42.7 MHz against 42.0 MHz with
-the nominal R2 (``loop`` in the clean-clone CI run of 6a8d973, extracted).
+the nominal R2 (``loop`` in the clean-clone CI run of 5958dda, extracted).
 
 A capacitor C_c of 2.5 pF across R1 adds the lead that carries the loop at
 light load. At heavy load the crossover lies above 20 MHz, where X (about
@@ -189,7 +189,7 @@ three corners, or its value at the one corner that the row names, and the
 Corner column says where it occurred.
 
 Every figure in the table comes from one run, ``make test`` in the clean-clone
-CI run (``.ci/run``) of commit 6a8d973, which runs ``signoff run`` on
+CI run (``.ci/run``) of commit 5958dda, which runs ``signoff run`` on
 ``signoff/torrid_rail.toml``, ``signoff/bias.toml`` and ``signoff/ccii.toml``.
 The two block rows of ``bias`` and ``ccii`` read the same in their own
 configurations. "Extracted" means the whole regulator or the named block with
@@ -239,7 +239,7 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Extracted
    * - Undershoot, 0.1 to 10 mA in 1 us (``undershoot``)
      - ≤ 180 mV
-     - 127 mV
+     - 102 mV
      - fast_hot
      - Extracted
    * - Settling error from 3 us after the load step (``load_settling``)
@@ -259,7 +259,7 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Extracted
    * - Phase margin at 0.1 mA, current-sink load (``phase_margin_0m1``)
      - ≥ 45°
-     - 88.3°
+     - 88.6°
      - fast_hot
      - Extracted
    * - Phase margin at 10 mA, current-sink load (``phase_margin_10m``)
@@ -269,7 +269,7 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Extracted
    * - Phase margin at 20 uA, the load of sink code 0 (``phase_margin_20u``)
      - ≥ 40°
-     - 51.7°
+     - 50.0°
      - fast_hot
      - Extracted
    * - Phase margin at 1 mA (``phase_margin_1m``)
@@ -329,7 +329,7 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - Extracted
    * - Start-up peak (``startup_peak``)
      - ≤ 1.32 V
-     - 1.214 V
+     - 1.211 V
      - fast_hot
      - Extracted
    * - Reference start-up to 90% (``bias_startup``)
@@ -434,11 +434,11 @@ same run:
    * - Output noise 10 Hz to 100 kHz, model (transistors)
      - 98.5 (98.5) uVrms
      - 87.9 (87.9) uVrms
-     - 111.5 (111.2) uVrms
+     - 111.2 (110.9) uVrms
    * - Conveyor share of the noise
      - 95.7 uVrms
      - 85.3 uVrms
-     - 108.4 uVrms
+     - 108.1 uVrms
    * - DC error mean and sigma, 1,000 draws
      - 3.9 and 6.9 mV
      - 4.3 and 6.5 mV
@@ -488,10 +488,10 @@ change from the 0.1 mA level with the 180 mV undershoot limit. VOUT rings
 for the first 0.3 us of the edge before the main dip. The right panel shows VOUT with the 1.32 V
 limit on the release peak. The release boost holds the peak to 1.291 V at tt,
 1.294 V at slow_cold and 1.295 V at fast_hot. After the peak VOUT dips to
-1.190, 1.207 and 1.191 V about 0.2 us after the edge ends, and it settles
+1.193, 1.199 and 1.191 V about 0.2 us after the edge ends, and it settles
 within 24 mV well before 3 us. The curves are from the extracted ``ccii`` and
 ``bias`` with the other blocks from their schematics, drawn by ``make
-curves`` on commit 6a8d973 (bench ``load_curve`` of ``doc/curves.toml``,
+curves`` on commit 5958dda (bench ``load_curve`` of ``doc/curves.toml``,
 which applies the stimulus of the ``release`` bench).
 
 Start-up
@@ -505,9 +505,10 @@ VOUT and BGOOD for a 10 us VIN ramp to the corner's supply (3.3 V at tt), with
 starts. The 1.32 V peak limit and the 20 us settling bound are marked. Early
 in the ramp BGOOD follows VIN until the start-up circuit pulls it low, and it
 is asserted once the reference runs and the start-up circuit has turned off. With
-VREF late, VOUT stays below 0.19 V (slow_cold) until VREF arrives. The curves are from the extracted ``ccii`` and ``bias``
+VREF late, VOUT stays below 0.44 V (slow_cold, a spike of a fraction of a
+microsecond as BGOOD rises) until VREF arrives. The curves are from the extracted ``ccii`` and ``bias``
 with the other blocks from their schematics, drawn by ``make curves`` on commit
-6a8d973 (bench ``startup_curve``, the stimulus of the ``startup`` bench).
+5958dda (bench ``startup_curve``, the stimulus of the ``startup`` bench).
 
 Output noise
 ~~~~~~~~~~~~

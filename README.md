@@ -25,7 +25,7 @@ The sequencer leaves reset two clocks after TEST and BGOOD are both high, waits 
 
 ## Results
 
-Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit 6a8d973 in a clean clone (`.ci/run`). The datasheet (`doc/datasheet.rst`) gives every row of that run with its limit, worst value, corner and source. The conveyor (`ccii`) and the bias reference (`bias`) are simulated from their extracted layouts, and every other block from its schematic. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
+Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit 5958dda in a clean clone (`.ci/run`). The datasheet (`doc/datasheet.rst`) gives every row of that run with its limit, worst value, corner and source. The conveyor (`ccii`) and the bias reference (`bias`) are simulated from their extracted layouts, and every other block from its schematic. Each row gives the worst value over the three corners (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, fast_hot at 3.6 V and 125 C) and where it occurred. Mismatch rows use fixed seeds.
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
@@ -33,13 +33,13 @@ Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit 
 | \|VOUT - 1.2 V\|, VIN 3.0 to 3.6 V, 0.1 and 10 mA, 30 mismatch samples | ≤ 36 mV | 15.9 mV | tt, sample 8 |
 | PSRR at 100 kHz, 10 mA | ≥ 26 dB | 37.6 dB | fast_hot |
 | PSRR at 1 MHz, 10 mA (stretch) | ≥ 15 dB | 17.2 dB | slow_cold |
-| Undershoot, 0.1 to 10 mA in 1 us | ≤ 180 mV | 127 mV | fast_hot |
+| Undershoot, 0.1 to 10 mA in 1 us | ≤ 180 mV | 102 mV | fast_hot |
 | Settling error from 3 us after the edge | ≤ 24 mV | 4.0 mV | slow_cold |
-| Phase margin at 0.1 mA, current-sink load | ≥ 45° | 88.3° | fast_hot |
+| Phase margin at 0.1 mA, current-sink load | ≥ 45° | 88.6° | fast_hot |
 | Phase margin at 10 mA, current-sink load | ≥ 45° | 51.2° | fast_hot |
 | Phase margin of the conveyor's Y-to-X loop | ≥ 45° | 57.8° | slow_cold |
 | Start-up settling from a 10 us VIN ramp | ≤ 20 us | 18.6 us | slow_cold, reference 12 us late |
-| Start-up peak | ≤ 1.32 V | 1.214 V | fast_hot |
+| Start-up peak | ≤ 1.32 V | 1.211 V | fast_hot |
 | Reference start-up to 90% | ≤ 10 us | 6.1 us | slow_cold |
 | Ground current at 0.1 mA, TEST low | ≤ 150 uA | 138.2 uA | tt |
 | Self-test PASS on a correct regulator, no load and 0.1 mA | 1 | 1 | every corner |
@@ -50,7 +50,7 @@ Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit 
 | Sequencer setup and hold slack at 10 MHz, 5% derate (OpenROAD flow) | ≥ 0 ns | 78.8 ns setup, 0.126 ns hold | slow and fast Liberty corners |
 | Sequencer route and DRC violations | 0 | 0 | routed block |
 
-The same run holds the project's own rows, and every one is met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the phase margins at 20 uA (51.7° at fast_hot), 1 mA (51.3° at tt) and the sink's top code (58.6° at fast_hot), the gain margin at 20 uA (70.9 dB), no crossing of -180° up to 1 GHz at 0.1, 1 and 10 mA, the load-release peak (1.295 V at fast_hot) and settling (4.3 mV), the `dc` sweep over supply and load (8.8 mV), VOUT with TEST high from power-up (11.3 mV), the gate voltages of the core (3.25 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples at each corner, and the sink's full scale (9.17 to 10.89 mA). The loop figures come from the `loop` bench on one copy of the core, with the voltage and the current injection in two AC runs (Design failures, "Loop bench copies coupled through their shared reference"). Every load in that bench is drawn by a current sink, as a digital block draws it, and the top-code case by the self-test's own sink at code 7 beside 0.1 mA. The four planted faults (a bias core unit on VSS, caught by LVS; the ladder taps swapped, caught by `window_comparator`; PASS latched without the last sample, caught by `sequencer_bench`; a seventh unit in the divider's lower leg, caught by `vout_accuracy_corners`) were each caught in the same run. `.ci/run` of 6a8d973 passed in 30.1 minutes and 171 core-minutes of CPU time, with up to nine other single-thread simulations sharing the 8 cores for about half of the run. The CPU time is over the 150 core-minutes that CI must stay within, and on a machine with 2 cores the run would take at least 86 minutes, so `signoff/pending` lists it (`ci-time`). The `dc` mismatch samples at slow_cold and fast_hot run only in `make dc-corners` (`doc/crossings.rst` has their figures: 16.5 and 17.5 mV at worst).
+The same run holds the project's own rows, and every one is met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the phase margins at 20 uA (50.0° at fast_hot), 1 mA (51.3° at tt) and the sink's top code (58.6° at fast_hot), the gain margin at 20 uA (70.9 dB), no crossing of -180° up to 1 GHz at 0.1, 1 and 10 mA, the load-release peak (1.295 V at fast_hot) and settling (4.3 mV), the `dc` sweep over supply and load (8.8 mV), VOUT with TEST high from power-up (11.3 mV), the gate voltages of the core (3.25 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples at each corner, and the sink's full scale (9.17 to 10.89 mA). The loop figures come from the `loop` bench on one copy of the core, with the voltage and the current injection in two AC runs (Design failures, "Loop bench copies coupled through their shared reference"). Every load in that bench is drawn by a current sink, as a digital block draws it, and the top-code case by the self-test's own sink at code 7 beside 0.1 mA. The four planted faults (a bias core unit on VSS, caught by LVS; the ladder taps swapped, caught by `window_comparator`; PASS latched without the last sample, caught by `sequencer_bench`; a seventh unit in the divider's lower leg, caught by `vout_accuracy_corners`) were each caught in the same run. `.ci/run` of 5958dda passed in 30.0 minutes and 199 core-minutes of CPU time on an otherwise idle machine. The CPU time is over the 150 core-minutes that CI must stay within, and on a machine with 2 cores the run would take at least 100 minutes, so `signoff/pending` lists it (`ci-time`). The `dc` mismatch samples at slow_cold and fast_hot run only in `make dc-corners` (`doc/crossings.rst` has their figures: 16.5 and 17.5 mV at worst).
 
 ## Pins
 
@@ -112,7 +112,7 @@ A drawn block loses the estimated wire loads of its schematic and gets a configu
 | Reference start-up to 90%, extracted `bias` | ≤ 10 us | 5.09 us | 6.13 us | 4.00 us |
 | Phase margin of the Y-to-X loop, extracted `ccii` | ≥ 45° | 59.2° | 57.8° | 61.0° |
 
-These figures are from `signoff run signoff/bias.toml` and `signoff run signoff/ccii.toml` on the extracted layouts, in the clean-clone `.ci/run` of commit 6a8d973. The blocks cover 23,089 um² (`bias`) and 92,744 um² (`ccii`).
+These figures are from `signoff run signoff/bias.toml` and `signoff run signoff/ccii.toml` on the extracted layouts, in the clean-clone `.ci/run` of commit 5958dda. The blocks cover 23,089 um² (`bias`) and 92,744 um² (`ccii`).
 
 The two segments of each bias resistor unit add contact heads, which lower the extracted reference current by about 0.5% (5.17 uA against 5.19 uA on the schematic at typical).
 
@@ -131,7 +131,7 @@ make          # build the sequencer, draw the blocks and run the whole regulator
 make test     # measurement and rule tests, layouts, own rule check, `signoff run` on each configuration, open items
 ```
 
-CI runs `.ci/run`, which installs the Debian packages that the tests use and then calls `make test`. `signoff sim signoff/torrid_rail.toml BENCH --corner tt` runs one bench at one corner. `make model` runs the Python model's bench at the three corners and draws the model's datasheet plots, `make curves` draws the load-step and start-up curves, `make logic-bench` runs the sequencer's testbench and reset test, `make flow` takes the sequencer through the OpenROAD flow, and `make sequencer-layout` draws its picture. All of these run outside CI except as the benches of `signoff run`. `make crossings` runs the shortest bench of each block at the corner crossings outside CI (`crossings/torrid_rail_crossings.toml`, about 5 minutes), and `make dc-corners` the 30 `dc` mismatch samples at slow_cold and fast_hot.
+CI runs `.ci/run`, which installs the Debian packages that the tests use and then calls `make test`. `signoff sim signoff/torrid_rail.toml BENCH --corner tt` runs one bench at one corner. `make model` runs the Python model's bench at the three corners and draws the model's datasheet plots, `make curves` draws the load-step and start-up curves, `make logic-bench` runs the sequencer's testbench and reset test, `make flow` takes the sequencer through the OpenROAD flow, and `make sequencer-layout` draws its picture. All of these run outside CI except as the benches of `signoff run`. `make crossings` runs the shortest bench of each block and the load step at the corner crossings outside CI (`crossings/torrid_rail_crossings.toml`), and `make dc-corners` the 30 `dc` mismatch samples at slow_cold and fast_hot.
 
 The benches are plain ngspice decks in `benches/`. The measurement code in them is checked by `tests/test_measurements.py`, which runs each deck around stand-in circuits with known answers from `tests/cases/`.
 
