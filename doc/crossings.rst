@@ -91,7 +91,7 @@ Benches
      - ``vout_accuracy``, \|VOUT - 1.2 V\| over VIN 3.0 to 3.6 V at 0.1 and 10 mA, at most 36 mV
    * - ``ladder``, ``wcomp``, ``levelshift``
      - ``wcomp``
-     - ``window_comparator``, wrong readings, none, and ``gate_voltage``, largest steady gate voltage of the test block, at most 3.3 V
+     - ``window_comparator``, wrong readings, none, and ``gate_voltage``, largest steady gate voltage of the window comparator and level shifters, at most 3.3 V
    * - ``sink``
      - ``sink``
      - ``sink_full_scale_low`` and ``sink_full_scale_high``, code-7 current, 8.8 to 11.2 mA

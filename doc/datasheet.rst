@@ -347,7 +347,7 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - 3.25 V
      - fast_hot
      - Extracted
-   * - Largest gate voltage in the test block at VIN 3.6 V (``gate_voltage``)
+   * - Largest gate voltage in the window comparator and level shifters at VIN 3.6 V (``gate_voltage``)
      - ≤ 3.3 V
      - 3.13 V
      - fast_hot
@@ -413,8 +413,14 @@ Python model of the model guide, "RTL" the sequencer's source in Icarus, and
      - no corner
      - Routed block
 
-A gain margin of "no crossing" means that the loop phase stays above -180
-degrees up to 1 GHz, which ``loop`` prints as 999 dB.
+The ``loop`` bench draws every load through a current sink, as a digital
+block draws it, and the top-code case through the self-test's own sink at
+code 7 beside 0.1 mA. A gain margin of "no crossing" means that the loop phase
+stays above -180 degrees up to 1 GHz, which ``loop`` prints as 999 dB.
+
+The gate voltage rows cover the core and the window comparator with its level
+shifters. The sink's idle bias and mirror devices carry more than 3.3 V from
+gate to drain while TEST is low at VIN 3.6 V, and no row covers them.
 
 The model bench prints the model's own figures beside the transistors' in the
 same run:
@@ -568,7 +574,10 @@ Running a test
 1. Power the part with VIN, VREF and VDD12, and keep the external load on VOUT
    at 0.1 mA or less while TEST is high. The sink adds up to 10 mA, and a larger external load
    would either mask a fault that pulls VOUT up or take the regulator past its
-   rating.
+   rating. At the sink's code changes VOUT overshoots well above 1.26 V for a
+   fraction of a microsecond, most at the change from code 3 to 4 and at the
+   return to code 0, so a block powered from VOUT sees these peaks during the
+   test.
 2. Run CLK at 2 MHz or slower and raise TEST. TEST may also be high from
    power-up, because the sequencer waits for BGOOD.
 3. Wait for DONE. When DONE is high, PASS high means that the part passed and

@@ -205,8 +205,8 @@ crossings.
      - medium
      - The shifter takes a copy of BGOOD limited to the local rail, and the
        rail has a small permanent bleed.
-     - ``wcomp`` figure ``vgs_max_v`` at the fast corner (test block only,
-       with TEST low, where the rail is highest)
+     - ``wcomp`` figure ``vgs_max_v`` at the fast corner (window comparator
+       and level shifters only, with TEST low, where the rail is highest)
    * - U1
      - ``loop`` wired two copies of the regulator for Tian's method, both
        with Y from one 10 kOhm reference. The current-injected copy's output
@@ -222,7 +222,8 @@ crossings.
      - The measurement test
        ``test_loop_margin_with_the_tap_coupled_into_the_reference``, whose
        stand-in couples its tap into Y through 2 pF, and ``loop`` at every
-       corner. On 2ad7639 (``signoff sim``, extracted) every loop row is met
+       corner. On 2ad7639 (``signoff sim``, extracted, with the loads then
+       drawn through resistors) every loop row is met
        at the three corners, with the least headroom in the 10 mA and 1 mA
        gain margins (10.7 and 10.9 dB at fast_hot), and the R2 cases cross
        over at 21.3 and 22.2 MHz against 22.6 MHz at tt.

@@ -50,7 +50,7 @@ Every figure below is from one `signoff run signoff/torrid_rail.toml` of commit 
 | Sequencer setup and hold slack at 10 MHz, 5% derate (OpenROAD flow) | ≥ 0 ns | 78.8 ns setup, 0.126 ns hold | slow and fast Liberty corners |
 | Sequencer route and DRC violations | 0 | 0 | routed block |
 
-The same run holds the project's own rows, and every one is met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the phase margins at 20 uA (50.0° at fast_hot), 1 mA (51.3° at tt) and the sink's top code (58.6° at fast_hot), the gain margin at 20 uA (70.9 dB), no crossing of -180° up to 1 GHz at 0.1, 1 and 10 mA, the load-release peak (1.295 V at fast_hot) and settling (4.3 mV), the `dc` sweep over supply and load (8.8 mV), VOUT with TEST high from power-up (11.3 mV), the gate voltages of the core (3.25 V) and of the test block (3.13 V), the window comparator with 10 mismatch samples at each corner, and the sink's full scale (9.17 to 10.89 mA). The loop figures come from the `loop` bench on one copy of the core, with the voltage and the current injection in two AC runs (Design failures, "Loop bench copies coupled through their shared reference"). Every load in that bench is drawn by a current sink, as a digital block draws it, and the top-code case by the self-test's own sink at code 7 beside 0.1 mA. The four planted faults (a bias core unit on VSS, caught by LVS; the ladder taps swapped, caught by `window_comparator`; PASS latched without the last sample, caught by `sequencer_bench`; a seventh unit in the divider's lower leg, caught by `vout_accuracy_corners`) were each caught in the same run. `.ci/run` of 5958dda passed in 30.0 minutes and 199 core-minutes of CPU time on an otherwise idle machine. The CPU time is over the 150 core-minutes that CI must stay within, and on a machine with 2 cores the run would take at least 100 minutes, so `signoff/pending` lists it (`ci-time`). The `dc` mismatch samples at slow_cold and fast_hot run only in `make dc-corners` (`doc/crossings.rst` has their figures: 16.5 and 17.5 mV at worst).
+The same run holds the project's own rows, and every one is met at every corner: the conveyor's X drive (it sinks 4.25 times its quiescent current and sources 25.3 uA, with Z at 25 MOhm or more), the phase margins at 20 uA (50.0° at fast_hot), 1 mA (51.3° at tt) and the sink's top code (58.6° at fast_hot), the gain margin at 20 uA (70.9 dB), no crossing of -180° up to 1 GHz at 0.1, 1 and 10 mA, the load-release peak (1.295 V at fast_hot) and settling (4.3 mV), the `dc` sweep over supply and load (8.8 mV), VOUT with TEST high from power-up (11.3 mV), the gate voltages of the core (3.25 V) and of the window comparator and level shifters (3.13 V, while the sink's idle bias and mirror devices, which no row covers, carry more than 3.3 V from gate to drain with TEST low at VIN 3.6 V), the window comparator with 10 mismatch samples at each corner, and the sink's full scale (9.17 to 10.89 mA). The loop figures come from the `loop` bench on one copy of the core, with the voltage and the current injection in two AC runs (Design failures, "Loop bench copies coupled through their shared reference"). Every load in that bench is drawn by a current sink, as a digital block draws it, and the top-code case by the self-test's own sink at code 7 beside 0.1 mA. The four planted faults (a bias core unit on VSS, caught by LVS; the ladder taps swapped, caught by `window_comparator`; PASS latched without the last sample, caught by `sequencer_bench`; a seventh unit in the divider's lower leg, caught by `vout_accuracy_corners`) were each caught in the same run. `.ci/run` of 5958dda passed in 30.0 minutes and 199 core-minutes of CPU time on an otherwise idle machine. The CPU time is over the 150 core-minutes that CI must stay within, and on a machine with 2 cores the run would take at least 100 minutes, so `signoff/pending` lists it (`ci-time`). The `dc` mismatch samples at slow_cold and fast_hot run only in `make dc-corners` (`doc/crossings.rst` has their figures: 16.5 and 17.5 mV at worst).
 
 ## Pins
 
