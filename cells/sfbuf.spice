@@ -45,8 +45,8 @@ xboostm Z E VSS VSS sg13_hv_nmos w=10u l=0.5u ng=5 ; gain 5
 * C_Z, and the high-pass feed-forward from VOUT to Z
 * Below about 4 MHz K sits on VIN, so xcz holds Z on VIN and Z has no capacitance to a
 * quiet node, which would cost rejection at 100 kHz. Above it K floats, and xcz and xcf
-* carry VOUT into Z past the conveyor's X input, whose 1/gm in series with C_c lags
-* 45 degrees at the 10 mA crossover.
+* carry VOUT into Z past the conveyor's X input, whose 1/gm in series with C_c makes a
+* pole near 26 MHz.
 xcz Z K cap_cmim w=40u l=40u ; 2.4 pF
 xcf K VOUT cap_cmim w=48.3u l=48.3u ; 3.5 pF
 xrk K VIN VSS rppd w=2u l=54.6u ; 7 kOhm

@@ -21,7 +21,7 @@ def figures(tmp_path, bench, standin, newton=False, **params):
     return values, log
 
 
-def known_loop(current):
+def known_loop():
     """Loop gain of tests/cases/loop_known.spice with a current-sink load, worked out by hand.
 
     The sink adds no conductance, so only the divider loads VOUT whatever the current.
@@ -46,9 +46,8 @@ def known_loop(current):
 
 def test_loop_margin_matches_hand_analysis(tmp_path):
     values, _ = figures(tmp_path, "loop", "loop_known", newton=True)
-    cases = {"light": 100e-6, "heavy": 10e-3, "min": 20e-6, "mid": 1e-3, "topcode": 10.1e-3, "r2high": 10e-3, "r2low": 10e-3}
-    for case, current in cases.items():
-        crossover, margin, gain_margin = known_loop(current)
+    crossover, margin, gain_margin = known_loop()
+    for case in ("light", "heavy", "min", "mid", "topcode", "r2high", "r2low"):
         print(f"{case}: expect {margin:.2f} deg and {gain_margin:.2f} dB")
         assert values[f"pm_{case}_deg"] == pytest.approx(margin, abs=0.5)
         assert values[f"ugf_{case}_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
@@ -57,7 +56,7 @@ def test_loop_margin_matches_hand_analysis(tmp_path):
     assert values["vout_r2low_v"] == pytest.approx(1.29, abs=0.01)
 
 
-def coupled_loop(current, r2):
+def coupled_loop(r2):
     """Loop gain of tests/cases/loop_coupled.spice, whose tap moves Y through 2 pF, worked out by hand."""
     r1, rz, cz, gm = 60e3, 100e3, 0.1e-12, 0.1
     follower, coupling, source = 10e3, 2e-12, 10e3 + 50e3
@@ -78,10 +77,9 @@ def coupled_loop(current, r2):
 
 def test_loop_margin_with_the_tap_coupled_into_the_reference(tmp_path):
     values, _ = figures(tmp_path, "loop", "loop_coupled", newton=True)
-    cases = {"light": (100e-6, 60e3), "heavy": (10e-3, 60e3), "min": (20e-6, 60e3), "mid": (1e-3, 60e3),
-             "topcode": (10.1e-3, 60e3), "r2high": (10e-3, 72e3), "r2low": (10e-3, 48e3)}
-    for case, (current, r2) in cases.items():
-        crossover, margin, gain_margin = coupled_loop(current, r2)
+    cases = {"light": 60e3, "heavy": 60e3, "min": 60e3, "mid": 60e3, "topcode": 60e3, "r2high": 72e3, "r2low": 48e3}
+    for case, r2 in cases.items():
+        crossover, margin, gain_margin = coupled_loop(r2)
         print(f"{case}: expect {crossover / 1e6:.3f} MHz, {margin:.2f} deg and {gain_margin:.2f} dB")
         assert values[f"ugf_{case}_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
         assert values[f"pm_{case}_deg"] == pytest.approx(margin, abs=0.5)
@@ -92,20 +90,21 @@ def test_loop_margin_after_a_full_turn_of_phase(tmp_path):
     values, _ = figures(tmp_path, "loop", "loop_turned", newton=True)
     r1, rz, cz, gm = 60e3, 100e3, 0.1e-12, 0.1
     pole, allpass = 1 / (1e3 * 15.915494e-12), 1e4
-    for case, current in {"light": 100e-6, "heavy": 10e-3}.items():
-        conductance = 1 / r1
+    conductance = 1 / r1
 
-        def gain(f):
-            s = 2j * math.pi * f
-            turn = ((1 - 1j * f / allpass) / (1 + 1j * f / allpass)) ** 2
-            return (1 / r1) * rz / (1 + s * rz * cz) / (1 + s / pole) * gm / (conductance + s * (10e-9 + OUTPUT_CAP)) * turn
+    def gain(f):
+        s = 2j * math.pi * f
+        turn = ((1 - 1j * f / allpass) / (1 + 1j * f / allpass)) ** 2
+        return (1 / r1) * rz / (1 + s * rz * cz) / (1 + s / pole) * gm / (conductance + s * (10e-9 + OUTPUT_CAP)) * turn
 
-        crossover = brentq(lambda f: abs(gain(f)) - 1, 1e5, 1e9)
-        margin = math.degrees(np.angle(-gain(crossover)))
-        inversion = brentq(lambda f: np.angle(-gain(f)), crossover, 1e9)
-        print(f"{case}: expect {margin:.2f} deg and {-20 * math.log10(abs(gain(inversion))):.2f} dB")
+    crossover = brentq(lambda f: abs(gain(f)) - 1, 1e5, 1e9)
+    margin = math.degrees(np.angle(-gain(crossover)))
+    inversion = brentq(lambda f: np.angle(-gain(f)), crossover, 1e9)
+    gain_margin = -20 * math.log10(abs(gain(inversion)))
+    for case in ("light", "heavy"):
+        print(f"{case}: expect {margin:.2f} deg and {gain_margin:.2f} dB")
         assert values[f"pm_{case}_deg"] == pytest.approx(margin, abs=0.5)
-        assert values[f"gm_{case}_db"] == pytest.approx(-20 * math.log10(abs(gain(inversion))), abs=0.2)
+        assert values[f"gm_{case}_db"] == pytest.approx(gain_margin, abs=0.2)
 
 
 def test_loop_phase_above_inversion_gives_no_crossing_figure(tmp_path):
