@@ -576,8 +576,10 @@ Running a test
    would either mask a fault that pulls VOUT up or take the regulator past its
    rating. At the sink's code changes VOUT overshoots well above 1.26 V for a
    fraction of a microsecond, most at the change from code 3 to 4 and at the
-   return to code 0, so a block powered from VOUT sees these peaks during the
-   test.
+   return to code 0 (1.39 and 1.53 V at tt with no external load, in a copy of
+   the ``selftest`` deck of commit 5958dda with VOUT written out, ``ccii`` and
+   ``bias`` extracted), so a block powered from VOUT sees these peaks during
+   the test.
 2. Run CLK at 2 MHz or slower and raise TEST. TEST may also be high from
    power-up, because the sequencer waits for BGOOD.
 3. Wait for DONE. When DONE is high, PASS high means that the part passed and
